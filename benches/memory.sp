@@ -23,20 +23,35 @@ cload6 t6 0 2f
 .tran 0.25n {tstop}
 
 .control
-save v(xdut.xchannel.xs_p3.outp) v(xdut.xchannel.xs_p3.outn) v(xdut.xchannel.xs_m3.outp) v(xdut.xchannel.xs_m3.outn)
+save v(vdd) v(xdut.xchannel.phi3) v(xdut.xchannel.xs_p3.outp) v(xdut.xchannel.xs_p3.outn) v(xdut.xchannel.xs_m3.outp) v(xdut.xchannel.xs_m3.outn)
 run
 let odp = v(xdut.xchannel.xs_p3.outn) - v(xdut.xchannel.xs_p3.outp)
 let odm = v(xdut.xchannel.xs_m3.outn) - v(xdut.xchannel.xs_m3.outp)
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
-* Read each overdrive 3 ns after CLK falls, ahead of PHI3
+* Find PHI3 in the comparison half of each compared cycle
+meas tran strobe_pa when v(xdut.xchannel.phi3)=$&half rise=1 from=90.5n
+meas tran strobe_pb when v(xdut.xchannel.phi3)=$&half rise=1 from=130.5n
+meas tran strobe_pc when v(xdut.xchannel.phi3)=$&half rise=1 from=170.5n
+meas tran strobe_ma when v(xdut.xchannel.phi3)=$&half rise=1 from=210.5n
+meas tran strobe_mb when v(xdut.xchannel.phi3)=$&half rise=1 from=250.5n
+meas tran strobe_mc when v(xdut.xchannel.phi3)=$&half rise=1 from=290.5n
+
+* Read each overdrive just ahead of its own strobe, as the latch sees it
 * Slice +24 mV: +24 after -34 (A), +24 after +34 (B), +25 after +34 (C)
-meas tran pa find odp at=93.5n
-meas tran pb find odp at=133.5n
-meas tran pc find odp at=173.5n
+let read_pa = strobe_pa - 0.25n
+let read_pb = strobe_pb - 0.25n
+let read_pc = strobe_pc - 0.25n
+meas tran pa find odp at=$&read_pa
+meas tran pb find odp at=$&read_pb
+meas tran pc find odp at=$&read_pc
 * Slice -24 mV: -24 after +34 (A), -24 after -34 (B), -23 after -34 (C)
-meas tran ma find odm at=213.5n
-meas tran mb find odm at=253.5n
-meas tran mc find odm at=293.5n
+let read_ma = strobe_ma - 0.25n
+let read_mb = strobe_mb - 0.25n
+let read_mc = strobe_mc - 0.25n
+meas tran ma find odm at=$&read_ma
+meas tran mb find odm at=$&read_mb
+meas tran mc find odm at=$&read_mc
 
 * Refer the difference to the input by the 1 mV calibration step
 let memory_p3 = 1000 * abs(pa - pb) / abs(pc - pb)

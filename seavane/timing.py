@@ -23,7 +23,7 @@ def level_change(cycle, period):
     The level moves in the comparison half of the cycle before, once the
     input switches are open, so the sampled value has settled.
     """
-    return clock_rise(cycle - 1, period) + 0.65 * period
+    return clock_rise(cycle - 1, period) + 0.7 * period
 
 
 def level_read(cycle, period):
@@ -42,5 +42,9 @@ def decision_read(cycle, period):
 
 
 def code_read(cycle, period):
-    """A time at which the encoder shows the code of a cycle's sample."""
-    return clock_rise(cycle + 1, period) + 0.5 * period
+    """A time at which the encoder shows the code of a cycle's sample.
+
+    CLKO rises as PHI1 falls, so the code of a sample is registered near the
+    middle of the next cycle.
+    """
+    return clock_rise(cycle + 1, period) + 0.9 * period

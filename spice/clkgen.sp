@@ -48,15 +48,21 @@ XI2 OUTB OUT VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XI1 CLK CLKB VDD VSS clkgen_inv wn=0.5u wp=1u $ 3 fF on the bench clock
 XI2 CLKB CLKI VDD VSS clkgen_inv wn=0.5u wp=1u
 
-* Phase 1 starts only once PHI2D and PHI3 are low
-XG1 CLKB PHI2D PHI3 N1 VDD VSS clkgen_nor3
+* Phase 1 starts only once PHI2D and PHI3 are low, and ends 0.5 to 0.9 ns after CLK falls
+XI14 CLKB CLKBX VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u $ delays only the fall of phase 1, the rise waits for PHI2D
+XI15 CLKBX CLKBD VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u
+XG1 CLKBD PHI2D PHI3 N1 VDD VSS clkgen_nor3
 XI3 N1 N1B VDD VSS clkgen_inv wn=0.5u wp=1u
 XD1 N1B PHI1 VDD VSS clkgen_inv wn=1u wp=2u $ 40 fF in about 60 ps
 XD2 N1 PHI1B VDD VSS clkgen_inv wn=1u wp=2u $ 40 fF in about 60 ps
-XD3 N1B CLKO VDD VSS clkgen_inv wn=0.5u wp=1u $ 20 fF, own driver so the encoder load stays off PHI1
+
+* Encoder clock, rising as PHI1 falls. The thermometer word of a sample is then held from its
+* decision until the next decision, and CLKO lies near the middle of that window.
+XI13 N1B N1C VDD VSS clkgen_inv wn=0.3u wp=0.6u
+XD3 N1C CLKO VDD VSS clkgen_inv wn=0.5u wp=1u $ 20 fF, own driver so the encoder load stays off PHI1
 
 * Short pulse at the start of phase 1
-XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=52u cw=8.16u $ 27 kOhm and 100 fF, pulse about 3 ns at tt
+XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=100u cw=8.16u $ 52 kOhm and 100 fF, about 6 ns at tt, until the pins have settled
 XG2 N1 D1SB PHI1SB VDD VSS clkgen_nand2 wn=1.2u wp=1.2u $ drives 30 fF directly
 XD4 PHI1SB PHI1S VDD VSS clkgen_inv wn=0.8u wp=1.6u $ 30 fF
 
@@ -81,7 +87,7 @@ XD9 A2B PHI2 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ no load in the slices
 XD10 A2 PHI2B VDD VSS clkgen_inv wn=0.3u wp=0.6u
 
 * Latch strobe late in phase 2
-XR2 A2 D3 D3B VDD VSS clkgen_rcdelay rl=70u cw=8.16u $ 36 kOhm and 100 fF, 3.5 ns at tt
+XR2 A2 D3 D3B VDD VSS clkgen_rcdelay rl=80u cw=8.16u $ 42 kOhm and 100 fF, 4 ns at tt
 XG4 A2 D3 P3B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u
 XI10 P3B P3 VDD VSS clkgen_inv wn=0.6u wp=1.2u
 XD11 P3B PHI3 VDD VSS clkgen_inv wn=2u wp=4u $ 110 fF in about 80 ps

@@ -50,7 +50,7 @@ XSN2 OUTP PHI1 fbn VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XRS2 fbn INN VSS rppd w=0.5u l=7.7u $ matched to XRS1
 
 * Top-plate short on PHI1S
-XSS1 INP PHI1SB INN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ clears the last sample within the PHI1S pulse
-XSS2 INP PHI1S INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, off at ss_cold
+XSS1 INP PHI1SB INN VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=23.4u pd=18.7u $ about 1 kOhm at ss_hot, so the top plates follow the pins within 0.1 mV
+XSS2 INP PHI1S INN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ helps where the top plates sit low, off at ss_cold
 
 .ends preamp

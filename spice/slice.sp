@@ -77,9 +77,4 @@ xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_p3
 xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
-* estimated wire loads
-cw_topp topp VSS 4f
-cw_topn topn VSS 4f
-cw_outp outp VSS 3f
-cw_outn outn VSS 3f
 .ends
