@@ -1,14 +1,16 @@
 # Seavane
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+VENV := build/venv
 CONFIG := signoff/seavane.toml
 CORNER ?= tt
 
-.PHONY: all build stimulus rtl test ramp bench signoff pending timing clean
+.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings clean
 
 all: build
 
-build: stimulus rtl
+build: stimulus rtl layout
 
 # Regenerate the bench staircases and fail if the committed ones differ
 stimulus:
@@ -21,8 +23,18 @@ build/rtl/seavane_enc.vvp: rtl/seavane_enc.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test: build
-	$(PYTHON) -m pytest -q tests
+# Draw the latch, the preamplifier and the +24 mV slice into build/gds
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE or KLAYOUT_PYTHON"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/slice.py build/gds
+
+# Run the tests in an environment of their own, made on first use
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+test: build $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 # Main job: the whole-channel ramp at one corner, code and flags of every sample
 ramp: build
@@ -35,6 +47,7 @@ bench: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/slice_p3.toml
 
 pending:
 	cat signoff/pending
@@ -42,6 +55,16 @@ pending:
 # One thresholds run at ss_cold on one core, timed
 timing: build
 	/usr/bin/time -f "thresholds at ss_cold: %e s wall, %U s user" taskset -c 0 signoff sim $(CONFIG) thresholds --corner ss_cold --samples 0
+
+# Each block's shortest bench at the crossing corners, outside CI; doc/crossings.rst holds the results
+CROSSING_CORNERS := ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := clkgen switches stability preamp latch memory
+
+crossings: build
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+	    --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@ Seavane threshold shift over input common mode
 
 .include $ROOT/spice/slice.sp
 .include $ROOT/spice/seavane.sp
-.include $ROOT/benches/stimulus/thresholds.inc
+* A shorter staircase than the thresholds bench, because only the shift is measured
+.include $ROOT/benches/stimulus/cm.inc
 
 .param cm=0.6 period=20n
 .include $ROOT/benches/fixture.inc

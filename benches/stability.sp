@@ -101,6 +101,65 @@ let dc_db = loop_db[0]
 echo "loop_gain_db = $&dc_db"
 echo "crossover_mhz = $&fc"
 echo "pm_deg = $&pm"
+
+* Common-mode pass
+* PHI1 high closes XMCS as in phase 1 while PHI1B high keeps XSP1/XSP2 open, and the probes are
+* driven in common mode. Tian's two-port is solved as above, less the conductance of XSN1/XSN2.
+let supply = @vdd[dc]
+alter vphi1 dc = $&supply
+
+* Run the common-mode voltage injection
+echo "stability: common-mode voltage injection"
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 1e5 1e10
+let cm_vreturn = v(outn)
+let cm_iforward = -i(vprobep)
+
+* Run the common-mode current injection
+echo "stability: common-mode current injection"
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 1e5 1e10
+let cm_vnode = v(xpreamp.fbp)
+let cm_inode = -i(vprobep)
+
+* Solve the common-mode two-port
+let cm_sum_a = -cm_inode/cm_vnode
+let cm_sum_b = (1 + cm_inode)/cm_vnode
+let cm_y_ab = -ac3.cm_iforward - cm_sum_a*ac3.cm_vreturn
+let cm_y_bb = ac3.cm_iforward - cm_sum_b*ac3.cm_vreturn
+let cm_y_aa = cm_sum_a - cm_y_ab
+let cm_y_ba = cm_sum_b - cm_y_bb
+
+* Take XSN1/XSN2 out of the two-port
+* They share PHI1 with XMCS and conduct below threshold across the probe (8 uS at ss_hot), which
+* closes the loop at low frequency and hides 5 dB of gain there. Their conductance is the real part
+* of the reverse admittance at 100 kHz. It is removed, so the whole switch is left out as in the
+* differential pass.
+let switch_leak = -real(cm_y_ba[0])
+let cm_loop = (cm_y_ab + cm_y_ba + 2*switch_leak)/(cm_y_aa + cm_y_bb - 2*switch_leak)
+let cm_loop_db = vdb(cm_loop)
+let cm_loop_deg = 180/pi*cph(cm_loop)
+
+* Report the common-mode crossover and margin
+* A loop gain that stays below 0 dB cannot oscillate. It is reported as 180 degrees at 0 MHz.
+let cm_dc_db = cm_loop_db[0]
+let cm_pm = 180
+let cm_fc = 0
+if vecmax(cm_loop_db) > 0
+  meas ac cm_crossover when cm_loop_db=0 fall=1
+  meas ac cm_phase_deg find cm_loop_deg at=cm_crossover
+  let cm_pm = 180 + cm_phase_deg
+  let cm_fc = cm_crossover/1e6
+end
+echo "cm_loop_gain_db = $&cm_dc_db"
+echo "cm_crossover_mhz = $&cm_fc"
+echo "cm_pm_deg = $&cm_pm"
 .endc
 
 .end

@@ -50,8 +50,25 @@ Memory of 150 uV at tt and 366 uV at ss_cold, from start-up
    bench compares. Common-mode feedback now acts in phase 1: the bleed's gates
    are tied to the tail node while PHI1 is high, so a high top common mode cuts
    the bleed and pulls the outputs down. The bleed's own reference branch was
-   removed, which saves 10 uA a slice. The memory is now 20 uV at tt and 52 uV
-   at ss_cold. At ss_hot it is still 850 uV (see the attempts on memory).
+   removed, which saves 10 uA a slice. The memory fell to 20 uV at tt and
+   52 uV at ss_cold, and stayed at 850 uV at ss_hot.
+
+Memory of 450 to 520 uV at ss_hot, read at PHI3
+   The last sample's residue on the top plates reached the shared input pins
+   when the short and the input lines turned on, and the pins were still
+   settling when a 4 ns PHI1S ended. A 4 um short, about 2 kOhm at ss_hot,
+   let the top plates follow the pins. PHI1S now lasts until the pins have
+   settled (52 kOhm and 100 fF), the short is 16 um PMOS and 4 um NMOS, and
+   PHI1 ends 0.5 to 0.9 ns after CLK falls. The memory is 5 uV at tt, 70 uV at
+   ss_hot, 13 uV at ss_cold and 29 uV at ff_cold (``memory``, schematic,
+   ``signoff sim``). The analysis and the attempts are in
+   doc/attempts/memory.rst.
+
+Less of the preamplifier's offset is stored at ss_hot
+   The longer short leaves the loop 3.4 ns to store the offset at ss_hot
+   instead of 4.8 ns. With 10 mV planted at one input gate, 3.0 mV reached
+   the threshold at ss_hot against 1.9 mV before (a nominal staircase run of
+   the channel, schematic). The mismatch rows carry the cost.
 
 VBN settled in about 60 ns
    A 1 pF filter behind 10 kOhm on VBN, with 42 tail gates, moved the tail
@@ -68,6 +85,15 @@ Noise bench counted noise that is not sampled
 
 Phase generator and bootstrapped lines
 --------------------------------------
+
+CLKO rose before the latch had room
+   With phase 1 longer, PHI3 rose later, and CLKO, which followed PHI1's start,
+   left less than 3.5 ns for the decision at the slow corners. CLKO now rises
+   as PHI1 falls, near the middle of the interval in which T holds a
+   sample's decision, and the encoder's code appears in the second half of
+   the next cycle. The clkgen bench prints the window (clko_lead_ns, 14 ns
+   or more) and the time PHI3 stays high before the latch resets
+   (phi3_width_ns, row strobe_width).
 
 Gate margin 0.855
    A 1.5 pF bootstrap capacitor was too small for the line load and was not
@@ -88,7 +114,36 @@ Charge lost in the turn-off fight
 Bottom plate pulled below ground at turn-on
    The bottom plate reached -0.3 V, which put 1.6 V across a gate. The
    pull-down now holds it until the line has started to rise, and the line is
-   precharged from VDD. About 50 mV of undershoot remains.
+   precharged from VDD.
+
+Bootstrap bottom plate below ground at turn-off
+   The note above once claimed about 50 mV of undershoot. The ``switches``
+   bench (undershoot_v, schematic) shows the bootstrap capacitor's bottom
+   plate at -0.26 V at tt, ss_hot and ff_cold and -0.34 V at ss_cold, at
+   turn-off: the line falls through 1.0 V 0.36 ns before the release driver
+   turns the bottom-plate pull-down on, and the plate floats meanwhile. The
+   n+ regions on that node (XM2 and XM4 drains, XM6 and XM7 sources) are then
+   forward-biased into the substrate for about 0.2 ns. The array plates
+   themselves never go below VSS (lowest +0.21 V at ff_cold). This is not
+   mended yet.
+
+Devices beyond 1.6 V across gate and bulk or a junction
+   The largest gate-source, gate-drain or drain-source voltage of any device
+   is 1.53 V at ff_cold (stress_v, row switch_stress). Beyond those pairs, the
+   same 72 device pairs exceed 1.6 V at every corner, peaking at 1.98 V at
+   ff_cold with the pins at 0.767 V:
+
+   * the 56 array switches and XM4 and XM6 of each bootstrapped line, gate to
+     bulk. Each is on only while its channel is inverted, and the inverted
+     channel, at the pin's level, then lies between gate and bulk, so the
+     oxide sees VGS (about VDD) and not the gate-to-bulk voltage. When the
+     line is low the gate sits at VSS.
+   * XM8 drain and XM11 source of each line, n+ to substrate, reverse-biased
+     at up to 1.98 V while the line is high. The kit's 1.6 V list covers the
+     device pairs. No sg13_hv device was substituted, because a thick-oxide
+     switch would need a higher line than the bootstrap gives.
+   * the bootstrap n-wells, which reach 1.98 V above the substrate at
+     ff_cold. The kit's list does not cover a well-to-substrate junction.
 
 PHI1 opened only 0.14 ns ahead of the input lines at ff_cold
    Faster turn-off of the lines ate the gap. Two inverters of L = 0.4 um in the
@@ -159,13 +214,32 @@ Codes one sample late
 Channel
 -------
 
-Thresholds compressed by about 1.5 percent
-   At tt the -24 mV and +24 mV slices read +0.375 and -0.375 mV and the inner
-   ones +/-0.125 mV (``thresholds``, nominal run). The cause is not isolated
-   yet. One candidate is the charge that the reference lines' bootstrap
-   capacitors draw from REFP and REFN through the 50 Ohm sources when PHI2D
-   rises (the ``switches`` bench shows a 40 mV dip that recovers within 1 ns).
-   The error is within the budget's systematic allowance.
+Thresholds compressed by 2.4 percent
+   At tt the zero of the overdrive (a line fitted to the latch input against
+   VIN, finer than the 0.25 mV staircase) lay at +0.59 mV for the -24 mV slice
+   and -0.55 mV for the +24 mV slice with the 50 Ohm reference sources, and at
+   -0.10 and +0.12 mV with 5 Ohm sources. With the reference lines'
+   bootstrap charge drawn from separate stiff sources it stayed at -0.57 mV,
+   so that charge is not the cause. When the reference switches close, the
+   bottom plates of all seven slices draw 5.6 pF times 32 mV from each
+   reference pin, REFP down and REFN up, and the span sags by 27 mV for about
+   0.4 ns. Each slice's top plates see k/4 of that sag, and the preamplifier,
+   still settling when PHI3 strikes, keeps a part of it. A 20 pF capacitor
+   between REFP and REFN doubled the error, because it spreads the same sag
+   over a longer time. PHI3 now strikes 4 ns after the reference lines rise
+   at tt (42 kOhm and 100 fF in place of 36 kOhm), which the longer strobe
+   window allows. The +24 mV slice's zero moved to -0.33 mV at tt, -0.49 mV at
+   ff_cold and -0.23 mV at ss_hot (from -0.57, -0.73 and -0.35 mV), from
+   nominal runs of a short staircase of the channel (schematic). The rest is
+   inside the budget's systematic allowance. Removing it would need a later
+   strobe than ss_cold's PHI3 width allows, or a faster preamplifier.
+
+Timestep too small at ff_cold
+   The memory bench at ff_cold stopped at the first PHI3 with "timestep too
+   small" on node refp, where seven latches fire at once and pull REFP down
+   by 19 mV through the preamplifiers and the arrays. Every simulation now
+   runs with abstol = 1e-11 (10 pA), which cured it and left the tt result
+   and run time unchanged (5.46 uV in 93 s against 92 s).
 
 A thresholds run took 3.8 minutes on one core
    With reltol = 1e-4 a 1 us transient of the channel took 227 s at tt. With
@@ -174,3 +248,44 @@ A thresholds run took 3.8 minutes on one core
    ss_cold took 138 s on a pinned core. In the full sign-off, with eight runs
    side by side, a thresholds run at ss_cold takes 225 to 235 s, still over the
    2-minute aim.
+
+Drawn slice
+-----------
+
+The +24 mV slice, its preamplifier and its latch are drawn by layout/slice.py
+and pass DRC and LVS (``signoff run signoff/slice_p3.toml``). Figures below
+come from ``signoff extract`` of that layout (capacitance only) and from runs
+of the extracted netlist where a bench is named.
+
+Top plates
+   Each top plate carries its 16 MIM units, which extract as cap_cmim devices
+   with the drawn 5.72 um sides and no element of their own to the substrate,
+   so the top plate is not counted twice. The wiring adds 34.9 fF to either
+   plate: 16.0 fF to VSS (the dummy ring's TopMetal1 beside the straps and the
+   Metal4 shield under the route to the preamplifier), 8.4 fF to its group A
+   bottom plate and 4.0 fF to group B (0.77 and 0.80 fF a unit, so the ratio
+   moves the threshold by -0.02 mV), 4.0 fF to the other top plate, 1.2 fF to
+   the preamplifier outputs, 0.19 and 0.34 fF to PHI1S and PHI1SB, and 0.03 fF
+   or less to every other net. The two plates differ by 0.06 fF in total.
+
+Couplings to the boosted lines and PHI3
+   The extraction finds no element from either top plate to G1P, G1N, G2P,
+   G2N, PHI3 or PHI3B. The lines run below the Metal4 VSS band and the phases
+   enter the preamplifier and the latch from the sides.
+
+alpha and gain with the extracted preamplifier
+   In the ``preamp`` bench alpha falls from 0.918 to 0.873 at ss_hot and from
+   0.903 to 0.841 at ff_cold, below the 0.85 that the budget assumed, and
+   alpha times gain from 5.25 to 5.10 at ss_hot. The overdrive 3.5 ns after
+   the reference lines rise is 87 percent settled at ss_hot against 93
+   percent. Magic gives each neutralising device, whose drain and source are
+   one net, 10.3 um2 of diffusion and 129 um of edge on the output, which
+   slows the output. The loss of alpha is larger than the 7.3 fF of wiring on
+   each input explains and is not yet traced to one element.
+
+The +24 mV threshold
+   The drawn slice alone on its own staircase (``slice`` bench, nominal)
+   reads -0.875 mV at tt, -0.625 mV at ss_hot and ss_cold and -1.125 mV at
+   ff_cold, against -0.375 mV at tt for its schematic. The slower extracted
+   output keeps more of the reference sag at PHI3, which is the compression
+   described under Channel.

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by working concrete cases through
 it at the worst corner. Each fault that held is listed here with its fix and the
 bench or run that covers it. Cases R1 to R8 came from the first review, M1 from a
 second reading of the plan and the specification, and M2 from the first
-simulations of the channel.
+simulations of the channel. Cases S1 to S6 and C1 came from a review of the
+channel as first built, with measurements of its runs.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +96,8 @@ simulations of the channel.
        chosen for settling and phase margin together, and the tail current
        was budgeted within the power limit.
      - ``memory`` at every corner (residual_uv, a row of its own). It is met
-       at tt, ss_cold and ff_cold and unmet at ss_hot, where it stays in the
-       pending list with its figure and its recorded attempts.
+       at every corner since the short lasts until the pins have settled
+       (doc/attempts/memory.rst).
    * - M2
      - Found while building: the top plates' only common-mode path in phase 1
        was the 28 kOhm loads, about 22 ns, so their common mode was still
@@ -104,3 +105,79 @@ simulations of the channel.
      - medium
      - Common-mode feedback through the load bleed while PHI1 is high.
      - ``memory`` (its figure at tt fell from 150 to 20 uV)
+   * - M3
+     - Found while mending M1: a longer phase 1 moved PHI3 later, and CLKO,
+       which followed PHI1's start, then left the latch under 3.5 ns at the
+       slow corners. A PHI3 kept high only until CLK rises also bounds the
+       decision.
+     - medium
+     - CLKO rises as PHI1 falls, near the middle of the time T holds a
+       decision. PHI1 ends 0.5 to 0.9 ns after CLK falls, PHI1S lasts until
+       the input pins have settled, and PHI3 strikes 4 ns after the
+       reference lines at tt. The ramp check reads each code in the second
+       half of the next cycle.
+     - ``clkgen`` (clko_lead_ns, phi3_width_ns as row strobe_width,
+       short_after_g1_ns); ``ramp``; ``memory``
+   * - S1
+     - The top plates float from PHI1 falling to the decision while the
+       boosted lines swing about 1.9 V, so 1 fF of unmatched coupling from one
+       top plate to a line moves the +24 mV threshold by about 2.4 mV. The
+       slice had 0.96 mV of margin at ff_cold.
+     - high
+     - The drawn slice is mirrored about its axis, the boosted lines and the
+       phases run outside the top-plate region, and a Metal4 VSS band lies
+       between the switches and the arrays. The extraction finds no element
+       from either top plate to any boosted line or to PHI3.
+     - the extracted slice's thr_p3 and slice_thr; the couplings in the
+       design notes; a nominal ff_cold run with 0.5 fF planted from topp to
+       g1p
+   * - S2
+     - Thresholds are compressed by about 2 percent: when the reference
+       switches close, the seven slices' bottom plates draw 5.6 pF times 32 mV
+       from each 50 Ohm reference pin, and PHI3 strikes while the
+       preamplifier still holds part of that sag.
+     - medium
+     - The cause was shown with 5 Ohm and 50 Ohm sources and with the
+       bootstrap charge removed. PHI3 now strikes about 0.4 ns later at tt
+       and 0.35 ns later at ff_cold, which takes 40 percent of the error away.
+       The rest stays inside the systematic allowance, because a later strobe
+       would cut PHI3's width at ss_cold.
+     - nominal thresholds runs at tt; the thr rows
+   * - S3
+     - Devices see more than the kit's 1.6 V: with the pins at 0.767 V the
+       bootstrapped lines reach 1.98 V at ff_cold.
+     - medium
+     - A stress figure over the cycle at every corner, and each excess
+       listed with its reason in the design notes.
+     - ``switches`` (stress_v)
+   * - S4
+     - The phase-1 common-mode loop had no stability evidence: the stability
+       bench held PHI1 low, so XMCS was off.
+     - medium
+     - A common-mode pass with PHI1 high and the feedback NMOS's leak taken
+       out of the two-port.
+     - ``stability`` (cm_pm_deg, row preamp_cm_pm)
+   * - S5
+     - The noise figure held a typed latch term of 120 uV.
+     - medium
+     - The latch term is estimated from the latch's own .noise at the start
+       of its regeneration, integrated over the noise bandwidth of its
+       integration time and referred to VIN through alpha times gain.
+     - ``noise`` (latch_uv, vn_uv)
+   * - S6
+     - The memory bench read the overdrive 3 ns after CLK fell, which lies
+       ahead of PHI3 at ss_hot.
+     - medium
+     - Every overdrive is read 0.25 ns before the PHI3 edge of its own cycle.
+     - ``memory``
+   * - C1
+     - CI took 75 minutes in a clean clone, 70 percent of it in the 80
+       thresholds runs, so the drawn slice and the parts still to come would
+       bring it near its 120-minute limit. The README's test command needed
+       pytest, which a fresh machine lacks.
+     - medium
+     - A span of +/-5 mV for the thresholds staircase and +/-2.5 mV for the
+       common-mode bench, a table of core-seconds for every bench in the
+       design notes, the layout fault aimed at LVS, and ``make test`` making
+       its own environment.
+     - the recorded wall time of a clean-clone ``.ci/run``

@@ -4,7 +4,7 @@ import os
 import sys
 
 from seavane import timing
-from seavane.thresholds import PERIOD, staircase_levels_mv
+from seavane.thresholds import CM_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV, staircase_levels_mv
 
 RAMP_MV = list(range(-34, 35))
 MEMORY_MV = [-34, 24, 34, 24, 34, 25, 34, -24, -34, -24, -34, -23]
@@ -39,14 +39,22 @@ def stop_time(count, period):
     return timing.code_read(timing.START_CYCLES + count - 1, period) + period
 
 
-def thresholds_include():
+def thresholds_include(span_mv):
     text = HEADER
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
-        levels = staircase_levels_mv(nominal)
+        levels = staircase_levels_mv(nominal, span_mv)
         text += differential_source(name, levels, PERIOD)
-    last = timing.START_CYCLES + len(staircase_levels_mv(0.0)) - 1
+    last = timing.START_CYCLES + len(staircase_levels_mv(0.0, span_mv)) - 1
     stop = timing.decision_read(last, PERIOD) + 1e-9
     text += f".param tstop={stop * 1e9:.1f}n\n"
+    return text
+
+
+def slice_include():
+    text = HEADER
+    text += differential_source("p3", staircase_levels_mv(timing.THRESHOLDS_MV[-1]), PERIOD)
+    last = timing.START_CYCLES + len(staircase_levels_mv(0.0)) - 1
+    text += f".param tstop={(timing.decision_read(last, PERIOD) + 1e-9) * 1e9:.1f}n\n"
     return text
 
 
@@ -58,7 +66,9 @@ def channel_include(levels_mv, period):
 
 
 INCLUDES = {
-    "thresholds.inc": thresholds_include,
+    "thresholds.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV),
+    "cm.inc": lambda: thresholds_include(CM_SPAN_MV),
+    "slice.inc": slice_include,
     "ramp.inc": lambda: channel_include(RAMP_MV, 20e-9),
     "ramp100.inc": lambda: channel_include(RAMP_MV, 10e-9),
     "memory.inc": lambda: channel_include(MEMORY_MV, 20e-9),

@@ -9,7 +9,8 @@ import sys
 from seavane import timing
 from seavane.waveform import WaveformError, read_table, run_directory, sample
 
-STAIRCASE_SPAN_MV = 6.0
+STAIRCASE_SPAN_MV = 5.0
+CM_SPAN_MV = 2.5
 STAIRCASE_STEP_MV = 0.25
 PERIOD = 20e-9
 
@@ -18,10 +19,10 @@ class MeasurementError(Exception):
     """A decision record from which no threshold can be found."""
 
 
-def staircase_levels_mv(nominal_mv):
+def staircase_levels_mv(nominal_mv, span_mv=STAIRCASE_SPAN_MV):
     """Input levels of one slice's staircase, in conversion order."""
-    count = int(round(2 * STAIRCASE_SPAN_MV / STAIRCASE_STEP_MV)) + 1
-    return [nominal_mv - STAIRCASE_SPAN_MV + index * STAIRCASE_STEP_MV for index in range(count)]
+    count = int(round(2 * span_mv / STAIRCASE_STEP_MV)) + 1
+    return [nominal_mv - span_mv + index * STAIRCASE_STEP_MV for index in range(count)]
 
 
 def find_flip(levels, decisions, polarity=1):
@@ -123,11 +124,13 @@ def slice_record(columns, name, period=PERIOD):
     return levels, decisions, overdrives
 
 
-def measure_table(path, period=PERIOD):
-    """Threshold error (mV) and gain of each slice, None where it never flips."""
+def measure_table(path, period=PERIOD, names=tuple(timing.SLICE_NAMES)):
+    """Threshold error (mV) and gain of each named slice, None where it never flips."""
     columns = read_table(path)
     results = {}
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
+        if name not in names:
+            continue
         try:
             levels, decisions, overdrives = slice_record(columns, name, period)
             error = find_flip(levels, decisions) - nominal
@@ -147,6 +150,15 @@ def post(directory):
             print(f"gain_{name} = {result['gain']:.4f}")
         if result["error_mv"] is not None:
             print(f"err_{name}_mv = {result['error_mv']:.4f}")
+
+
+def post_slice(directory):
+    """Print the figures of the drawn +24 mV slice on its own staircase."""
+    result = measure_table(os.path.join(directory, "slice.dat"), names=("p3",))["p3"]
+    if result["gain"] is not None:
+        print(f"gain = {result['gain']:.4f}")
+    if result["error_mv"] is not None:
+        print(f"err_mv = {result['error_mv']:.4f}")
 
 
 def post_cm(directory, levels=("0.45", "0.60", "0.75")):
@@ -185,6 +197,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("post", help="figures of one thresholds run (in SIGNOFF_DIR)")
     commands.add_parser("cm", help="common-mode shift of one cm run (in SIGNOFF_DIR)")
+    commands.add_parser("slice", help="figures of one run of the drawn slice alone (in SIGNOFF_DIR)")
     several = commands.add_parser("summary", help="mean and sigma over the tables of several runs")
     several.add_argument("tables", nargs="+")
     arguments = parser.parse_args(argv)
@@ -194,6 +207,8 @@ def main(argv=None):
             post(run_directory())
         elif arguments.command == "cm":
             post_cm(run_directory())
+        elif arguments.command == "slice":
+            post_slice(run_directory())
         else:
             summary(arguments.tables)
     except (MeasurementError, WaveformError) as problem:

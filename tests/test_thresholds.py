@@ -147,3 +147,18 @@ def test_table_without_strobe_gives_no_figure(tmp_path, capsys):
     path.write_text("\n".join(stripped) + "\n")
     thresholds.post(str(tmp_path))
     assert "err_" not in capsys.readouterr().out
+
+
+def test_slice_alone_reads_its_own_columns(tmp_path, capsys):
+    offsets = dict.fromkeys(timing.SLICE_NAMES, 0.0)
+    offsets["p3"] = -1.6
+    write_table(tmp_path / "slice.dat", offsets, gain=6.0)
+    thresholds.post_slice(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "err_mv = -1.6250" in printed
+    assert "gain = 6.0000" in printed
+
+
+def test_slice_without_its_table_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        thresholds.post_slice(str(tmp_path))

@@ -5,34 +5,105 @@ The ``memory`` row limits the threshold's memory of a +/-34 mV sample to
 100 uV at VIN. The bench runs the whole channel through -34, +24, +34, +24,
 +34, +25 mV (and the mirror for the -24 mV slice) and compares the overdrive of
 the +24 mV slice for +24 mV after -34 mV with +24 mV after +34 mV, calibrated by
-the 1 mV step. All figures below are from schematic runs of ``signoff sim
-signoff/seavane.toml memory --corner ss_hot --samples 0`` or from scratch copies
-of its run deck.
+the 1 mV step. Every overdrive is read 0.25 ns before the PHI3 edge of its own
+cycle, as the thresholds bench reads it. All figures below are from the
+schematic, in runs of ``signoff sim signoff/seavane.toml memory`` or of copies
+of its run deck with more nodes saved (build/me in the work tree, not kept).
+
+First attempts
+--------------
+
+Four changes were made before the mechanism was known, each judged at a fixed
+time 3 ns after CLK fell, which at ss_hot lies 3 ns ahead of PHI3:
+
+1. A seventh tail unit, for more gm in the loop: 727 uV (p3) and 889 uV (m3),
+   against 707 and 850 uV before.
+2. PHI1S shortened (rppd of the delay from 52 um to 40 um): 678 and 874 uV.
+3. A top-plate short of 16 um: no change.
+4. A short of the preamplifier outputs on PHI1S as well: worse at every corner
+   (94 uV at tt, 1029 uV at ss_hot).
+
+Read at PHI3, the channel as it stood then gave 448 uV (p3) and 523 uV (m3).
 
 Analysis
 --------
 
-With the common-mode feedback of phase 1 in place, the row is met at tt
-(20 uV), ss_cold (52 uV) and ff_cold (12 uV). At ss_hot the phi1 loop crosses
-over at 65 MHz, a time constant of 2.4 to 3 ns, and PHI1S opens only about 4 ns
-before PHI1 falls. The preamplifier outputs then still carry about 10 mV of the
-previous decision, and the seven slices' top plates settle through the shared
-100 Ohm pins. At the end of PHI1 the pin is 0.21 mV short of the input after
--34 mV and 0.07 mV after +34 mV, and the top plates differ by 0.39 mV.
+The decomposition below compares, for the two histories, the nodes when PHI1
+falls at ss_hot. A is the sample after the opposite extreme (-34 mV before
++24 mV, or +34 mV before -24 mV), B the sample after the same extreme. The
+columns give A less B, in mV.
 
-Attempts
---------
+.. list-table::
+   :header-rows: 1
 
-1. A seventh tail unit, for more gm in the loop: 727 uV (p3) and 889 uV (m3),
-   against 707 and 850 uV before.
-2. PHI1S shortened (rppd of the delay from 52 um to 40 um), for more settling
-   time after the short: 678 and 874 uV.
-3. A top-plate short of 16 um, for a lower short resistance: no change.
-4. A short of the preamplifier outputs on PHI1S as well, to clear the last
-   decision from the drains: worse at every corner (94 uV at tt, 1029 uV at
-   ss_hot).
+   * - Node at PHI1 falling
+     - +24 mV slice
+     - -24 mV slice
+   * - input pin, VINP less VINN, against its source
+     - -0.096
+     - +0.116
+   * - bottom plates against the pin
+     - -0.022
+     - +0.029
+   * - top plates, TOPP less TOPN
+     - +0.315
+     - -0.367
+   * - preamplifier outputs
+     - -0.637
+     - +0.686
+   * - top plates when PHI1S fell
+     - +2.60
+     - -2.93
 
-The row stays unmet at ss_hot with its best figure, 850 uV. The loop must
-settle faster after PHI1S at ss_hot. That needs more gm per unit of top-plate
-capacitance than the power budget leaves, or a shorter PHI1S paired with a
-faster pin.
+The top plates carry 80 percent of the memory (0.315 mV / alpha = 0.34 mV of
+the 0.45 mV at VIN) and the pin the rest. The top plates left the short with
+2.6 to 2.9 mV of the last sample, and the phi1 loop removed it with a time
+constant of 2.4 ns in the 4.8 ns that followed. The short did not clear them,
+for two reasons seen in the waveforms:
+
+* When the short and the input lines turn on, each slice's top plates move by
+  the last residue, alpha times (threshold less last input), up to 53 mV. The
+  seven slices push that charge through their bottom plates into the shared
+  100 Ohm pins, so the pin swings by about 20 mV one way after -34 mV and by
+  about 6 mV the other way after +34 mV, and it settles with a time constant
+  near 0.8 ns. A 4 um short (about 2 kOhm at ss_hot, where its gates see only
+  0.43 V) let the top plates follow the pin's slope, so they still held 1.2 to
+  2 mV when PHI1S fell 4 ns after the input lines rose.
+* PHI1S lasted 4.0 ns at ss_hot, which ended it while the pin was still
+  settling. A longer short alone (delay resistor 52 um to 70 um) brought the
+  memory to 349 and 384 uV, and the short four times wider to 230 and 216 uV.
+
+The common mode of the top plates still rises by 17 mV from the fourth to the
+eighth cycle at ss_hot, so the +24 mV slice's histories differ in common mode
+as well. That part is start-up, not memory, and it is small beside the
+differential residue above.
+
+Attempts after the analysis
+---------------------------
+
+5. Longer phase 1 and a longer, wider short. A rising-edge delay on CLK's
+   falling edge held PHI1 about 1.3 ns longer, PHI1S lasted until the pin had
+   settled (delay resistor 90 um), and the short became 16 um PMOS and 4 um
+   NMOS. Memory 62 and 61 uV at ss_hot, 10 uV or less elsewhere. The cost was
+   PHI3: it stayed high only 3.1 ns at ss_cold before CLK rose, because the
+   RC delays are longest there.
+6. Short and feedback started at CLK rising, while the reference lines were
+   still on, so that the last residue would flow into the idle reference pins.
+   Worse: 757 and 801 uV at ss_hot. The reference lines turned off before the
+   short had cleared the top plates, and the bottom plates, floating for the
+   non-overlap gap, followed the top plates by up to 80 mV, which then reached
+   the input pins.
+7. Attempt 5 with the extension made by two slow inverters in place of the RC
+   delay (0.5 to 0.9 ns after CLK falls), PHI1S from a 100 um delay resistor,
+   and the 16 um short. Memory 5 uV at tt, 70 and 61 uV at ss_hot, 13 uV at
+   ss_cold. PHI3 now stays high 3.7 ns or more at every corner. This is the
+   circuit as built.
+
+The short now ends about 3.4 ns before PHI1 falls at ss_hot, where it ended
+4.8 ns before. The loop then stores less of the preamplifier's own offset:
+with 10 mV planted at one input gate, 3.0 mV reaches the threshold at ss_hot
+against 1.9 mV before. The mismatch rows (thr_m3 to thr_p3) carry that cost.
+
+The row is met at every corner on the schematic. At ff_cold the run with the
+project's solver settings stopped once with "timestep too small" on node refp;
+see the design notes.

@@ -61,7 +61,7 @@ slice are not built yet, so their rows are open.
 | REFP, REFN | in | 0.632 V and 0.568 V | source of 50 Ohm or less |
 | IBIAS | in | 10 uA sunk | from the chip's bias block |
 | RST_N | in | CMOS, active low | encoder reset, asynchronous |
-| CODE[2:0], OVER, UNDER | out | CMOS | registered on CLKO, one cycle after the sample |
+| CODE[2:0], OVER, UNDER | out | CMOS | registered on CLKO, which rises as PHI1 falls, one cycle after the sample |
 
 OVER is asserted exactly with code 7 (VIN above +24 mV) and UNDER exactly with
 code 0 (VIN below -24 mV). During reset the encoder shows code 4 with both flags
@@ -70,8 +70,10 @@ low.
 ## Setting up and running
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
-Verilog, Python 3 with pytest, and `signoff`, the sign-off tool that judges every
-figure against the specification's limits. Only a run whose last line reads
+Verilog, Python 3, a Python with KLayout's `klayout` module in `$PYTHON_EXE`
+(it draws the layout), and `signoff`, the sign-off tool that judges every
+figure against the specification's limits. `make test` makes its own Python
+environment with pytest in build/venv. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
@@ -85,17 +87,22 @@ Run the tests:
     make test
 
 Any bench runs alone at one corner with `make bench BENCH=thresholds
-CORNER=ss_cold`. The whole sign-off is `make signoff`, and `.ci/run` installs
-what it needs, builds, tests and signs off as CI does.
+CORNER=ss_cold`. `make layout` draws the latch, the preamplifier and the
++24 mV slice into build/gds, and `make crossings` runs each block's shortest
+bench at the crossing corners (doc/crossings.rst). The whole sign-off is
+`make signoff`, and `.ci/run` installs what it needs, builds, tests and signs
+off both configurations as CI does.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; slice.sp and seavane.sp are the levels above the leaves |
+| layout/ | the layout script of the latch, the preamplifier and the +24 mV slice, and its picture |
 | rtl/ | the encoder |
 | benches/ | ngspice decks, their fixture and the generated staircases |
 | seavane/ | threshold measurement, ramp check and stimulus generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | tests of the Python code, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the attempts on a missed row, the crossings and the layout's picture |
