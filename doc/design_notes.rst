@@ -289,3 +289,10 @@ The +24 mV threshold
    ff_cold, against -0.375 mV at tt for its schematic. The slower extracted
    output keeps more of the reference sag at PHI3, which is the compression
    described under Channel.
+
+Sensitivity to a top plate's coupling
+   With 0.5 fF planted from topp to G1P in the extracted slice, a nominal
+   thresholds run at ff_cold moved the +24 mV slice from -0.875 to -1.875 mV
+   and no other slice (a copy of that run's deck, extracted slice_p3 and
+   latch). The drawn slice has no such coupling, so none of the layout's
+   margin is spent on it.
