@@ -57,31 +57,31 @@ Memory of 450 to 520 uV at ss_hot, read at PHI3
    The last sample's residue on the top plates reached the shared input pins
    when the short and the input lines turned on, and the pins were still
    settling when a 4 ns PHI1S ended. A 4 um short, about 2 kOhm at ss_hot,
-   let the top plates follow the pins. PHI1S now lasts until the pins have
-   settled (52 kOhm and 100 fF), the short is 16 um PMOS and 4 um NMOS, and
-   PHI1 ends 0.5 to 0.9 ns after CLK falls. The memory is 5 uV at tt, 70 uV at
-   ss_hot, 13 uV at ss_cold and 29 uV at ff_cold (``memory``, schematic,
-   ``signoff sim``). The analysis and the attempts are in
+   let the top plates follow the pins. The short is now 16 um PMOS and 4 um
+   NMOS, and PHI1 ends 0.5 to 0.9 ns after CLK falls. A PHI1S that lasted
+   until the pins had settled (52 kOhm and 100 fF) brought the memory to 5 uV
+   at tt and 70 uV at ss_hot (schematic), but it broke the threshold rows, as
+   the next note shows. The analysis and the attempts are in
    doc/attempts/memory.rst.
 
-Less of the preamplifier's offset is stored at ss_hot
-   The longer short leaves the loop 3.4 ns to store the offset at ss_hot
-   instead of 4.8 ns. With 10 mV planted at one input gate, 3.0 mV reached
-   the threshold at ss_hot against 1.9 mV before (a nominal staircase run of
-   the channel, schematic). The mismatch rows carry the cost.
+Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short
+   A short that ends 3.4 ns before PHI1 falls at ss_hot leaves the loop too
+   little time to store the preamplifier's own offset. With 10 mV planted at
+   one input gate, 3.2 mV reached the threshold at ss_hot against 1.9 mV
+   before (nominal staircase runs of the channel, schematic). In the
+   clean-clone CI run of commit da12a32 the 20 samples scattered by 1.0 to
+   1.4 mV sigma at ss_hot and 0.8 to 1.2 mV at ss_cold, so mean plus or minus
+   3 sigma passed 4 mV on five slices at ss_hot and one at ss_cold. PHI1S is
+   back to 27 kOhm and 100 fF, and the memory row misses at ss_hot and
+   ss_cold again (519 and 115 uV, drawn slice and latch extracted). doc/attempts/memory.rst has the
+   trade.
 
-VBN settled in about 60 ns
-   A 1 pF filter behind 10 kOhm on VBN, with 42 tail gates, moved the tail
-   currents through the fourth conversion. The filter was removed. The diode
-   drives VBN through 500 Ohm, and the tail gates give VBN about 1.7 pF.
-
-Noise bench counted noise that is not sampled
-   The first ``noise`` bench integrated the top-plate voltage in phase 1. Most
-   of it came from the pin resistors and the bottom-plate switches, whose noise
-   moves both plates together and stores no charge (83 percent of the term at
-   tt). The bench now integrates the charge frozen when PHI1 opens, referred to
-   VIN as v(top)/alpha less the Ca/Cb-weighted bottom plates. The sampled term
-   fell from 342 to 87 uV at tt.
+Latch output read before it had resolved
+   In the same run three samples at ss_hot gave no threshold: T read 0.64 to
+   0.97 V at the decision's read time, 0.5 ns before CLK rose. The longer
+   phase 1 and the later PHI3 leave a decision near the threshold less time
+   before CLK rises at ss_hot. The measurement now reads T in the next
+   cycle's sampling half, near the time CLKO registers it.
 
 Phase generator and bootstrapped lines
 --------------------------------------
@@ -296,3 +296,70 @@ Sensitivity to a top plate's coupling
    and no other slice (a copy of that run's deck, extracted slice_p3 and
    latch). The drawn slice has no such coupling, so none of the layout's
    margin is spent on it.
+
+CI time
+-------
+
+The table gives the core-seconds of each bench in one ``signoff run``, the
+time from a run's deck to its last file summed over its runs. The thresholds
+figure was measured in the clean-clone ``.ci/run`` of commit da12a32, whose 80
+runs took 32,650 core-seconds (408 s a run, eight at a time, with other
+simulations on the machine for part of it). The others are single runs of
+``signoff sim`` on the work tree, scaled by the runs that a whole sign-off
+makes, and are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-seconds
+     - Source
+   * - thresholds
+     - 80
+     - 32,650
+     - measured in CI
+   * - ramp
+     - 4
+     - about 4,400
+     - 1,094 s at tt
+   * - ramp100
+     - 4
+     - about 2,200
+     - half the ramp's length
+   * - cm
+     - 4
+     - about 2,000
+     - 504 s at ss_hot
+   * - latch_offset
+     - 80
+     - about 1,440
+     - 358 s for 20 samples at tt
+   * - switches, and its planted fault
+     - 8
+     - about 1,300
+     - 160 s at ss_cold
+   * - memory
+     - 4
+     - about 600
+     - 134 s at ss_hot
+   * - slice (signoff/slice_p3.toml)
+     - 4
+     - 577
+     - measured
+   * - clkgen, latch, noise, stability, preamp
+     - 20
+     - about 570
+     - single runs
+   * - total
+     - 
+     - about 45,700
+     - 
+
+On eight cores that is about 95 minutes if every core stays busy, which is
+over the 60 minutes aimed at and inside the 120-minute limit. The thresholds
+runs hold 70 percent of it. Each run takes 1.8 times as long as with
+schematics, because the extracted slice and latch split every finger into a
+device of its own and add their wiring. The span of the staircase is already
++/-5 mV; a narrower one would leave samples that never flip. The layout fault
+is aimed at LVS, which takes seconds.

@@ -96,8 +96,10 @@ channel as first built, with measurements of its runs.
        chosen for settling and phase margin together, and the tail current
        was budgeted within the power limit.
      - ``memory`` at every corner (residual_uv, a row of its own). It is met
-       at every corner since the short lasts until the pins have settled
-       (doc/attempts/memory.rst).
+       at tt and ff_cold. At ss_hot and ss_cold it stays listed with its figures
+       and nine recorded attempts (doc/attempts/memory.rst): a short long
+       enough to clear the pins leaves the loop too little time to store the
+       preamplifier's offset, which the threshold rows need.
    * - M2
      - Found while building: the top plates' only common-mode path in phase 1
        was the 28 kOhm loads, about 22 ns, so their common mode was still
@@ -112,9 +114,8 @@ channel as first built, with measurements of its runs.
        decision.
      - medium
      - CLKO rises as PHI1 falls, near the middle of the time T holds a
-       decision. PHI1 ends 0.5 to 0.9 ns after CLK falls, PHI1S lasts until
-       the input pins have settled, and PHI3 strikes 4 ns after the
-       reference lines at tt. The ramp check reads each code in the second
+       decision. PHI1 ends 0.5 to 0.9 ns after CLK falls, and PHI3 strikes
+       4 ns after the reference lines at tt. The ramp check reads each code in the second
        half of the next cycle.
      - ``clkgen`` (clko_lead_ns, phi3_width_ns as row strobe_width,
        short_after_g1_ns); ``ramp``; ``memory``

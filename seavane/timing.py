@@ -37,8 +37,13 @@ def overdrive_read(cycle, period):
 
 
 def decision_read(cycle, period):
-    """A time at which the latch output of a cycle is held, just ahead of the next CLKO."""
-    return clock_rise(cycle + 1, period) - 0.5e-9
+    """A time at which the latch output of a cycle is held.
+
+    It lies in the next cycle's sampling half, near the time CLKO registers
+    it, because a decision near the threshold can still be resolving when
+    CLK rises at the slow corners.
+    """
+    return clock_rise(cycle + 1, period) + 0.45 * period
 
 
 def code_read(cycle, period):

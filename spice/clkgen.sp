@@ -62,7 +62,7 @@ XI13 N1B N1C VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XD3 N1C CLKO VDD VSS clkgen_inv wn=0.5u wp=1u $ 20 fF, own driver so the encoder load stays off PHI1
 
 * Short pulse at the start of phase 1
-XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=100u cw=8.16u $ 52 kOhm and 100 fF, about 6 ns at tt, until the pins have settled
+XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=52u cw=8.16u $ 27 kOhm and 100 fF, about 3 ns at tt, leaves the loop time to store the offset
 XG2 N1 D1SB PHI1SB VDD VSS clkgen_nand2 wn=1.2u wp=1.2u $ drives 30 fF directly
 XD4 PHI1SB PHI1S VDD VSS clkgen_inv wn=0.8u wp=1.6u $ 30 fF
 
@@ -90,6 +90,8 @@ XD10 A2 PHI2B VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XR2 A2 D3 D3B VDD VSS clkgen_rcdelay rl=80u cw=8.16u $ 42 kOhm and 100 fF, 4 ns at tt
 XG4 A2 D3 P3B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u
 XI10 P3B P3 VDD VSS clkgen_inv wn=0.6u wp=1.2u
-XD11 P3B PHI3 VDD VSS clkgen_inv wn=2u wp=4u $ 110 fF in about 80 ps
-XD12 P3 PHI3B VDD VSS clkgen_inv wn=2u wp=4u $ 110 fF in about 80 ps
+* Drive the strobe at half strength. With 110 fF in 80 ps the seven latches fired so sharply
+* that ngspice stopped with "timestep too small" at the fast corners.
+XD11 P3B PHI3 VDD VSS clkgen_inv wn=1u wp=2u $ 110 fF in about 150 ps
+XD12 P3 PHI3B VDD VSS clkgen_inv wn=1u wp=2u $ 110 fF in about 150 ps
 .ends clkgen

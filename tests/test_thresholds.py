@@ -86,14 +86,17 @@ def write_table(path, offsets_mv, gain=5.0, swap=None):
     steps = int(end / timing.GRID) + 1
     for step in range(steps):
         time = step * timing.GRID
-        cycle = max(timing.START_CYCLES, min(timing.START_CYCLES + count - 1,
-                    int((time - timing.CLOCK_DELAY) // period)))
+        first, last = timing.START_CYCLES, timing.START_CYCLES + count - 1
+        cycle = max(first, min(last, int((time - timing.CLOCK_DELAY) // period)))
+        # the latch holds a cycle's decision from its strobe to the next strobe
+        decided = max(first, min(last, int((time - timing.CLOCK_DELAY - 0.5 * period - 3.5e-9) // period)))
         phase = (time - timing.CLOCK_DELAY) % period
         row = [time, 1.2, 1.2 if 0.5 * period + 3.5e-9 <= phase < period else 0.0]
         for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
-            level = staircase_levels_mv(nominal)[cycle - timing.START_CYCLES]
+            levels = staircase_levels_mv(nominal)
+            level = levels[cycle - first]
             threshold = nominal + offsets_mv[name]
-            high = level > threshold
+            high = levels[decided - first] > threshold
             if swap == name:
                 high = not high
             row += [1.2 if high else 0.0, level * 1e-3, gain * (level - threshold) * 1e-3]

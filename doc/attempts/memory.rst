@@ -7,8 +7,9 @@ The ``memory`` row limits the threshold's memory of a +/-34 mV sample to
 the +24 mV slice for +24 mV after -34 mV with +24 mV after +34 mV, calibrated by
 the 1 mV step. Every overdrive is read 0.25 ns before the PHI3 edge of its own
 cycle, as the thresholds bench reads it. All figures below are from the
-schematic, in runs of ``signoff sim signoff/seavane.toml memory`` or of copies
-of its run deck with more nodes saved (build/me in the work tree, not kept).
+schematic unless they say extracted, in runs of ``signoff sim
+signoff/seavane.toml memory`` or of copies of its run deck with more nodes
+saved, which the project does not keep.
 
 First attempts
 --------------
@@ -96,14 +97,28 @@ Attempts after the analysis
 7. Attempt 5 with the extension made by two slow inverters in place of the RC
    delay (0.5 to 0.9 ns after CLK falls), PHI1S from a 100 um delay resistor,
    and the 16 um short. Memory 5 uV at tt, 70 and 61 uV at ss_hot, 13 uV at
-   ss_cold. PHI3 now stays high 3.7 ns or more at every corner. This is the
-   circuit as built.
+   ss_cold (schematic), and 87 uV at ss_hot with the drawn slice and latch
+   extracted. PHI3 stays high 3.7 ns or more at every corner.
+8. The same circuit with PHI1S from an 80 um delay resistor. Attempt 7 had
+   met this row, but in the clean-clone CI run its threshold rows failed at
+   ss_hot and ss_cold: its short ended 3.4 ns before PHI1 fell at ss_hot,
+   where it had ended 4.8 ns before, and the loop stored less of the
+   preamplifier's own offset. With 10 mV planted at one input gate, 3.2 mV
+   reached the threshold at ss_hot against 1.9 mV before, and the 20 samples
+   scattered by 1.0 to 1.4 mV sigma at ss_hot and 0.8 to 1.2 mV at ss_cold, so
+   mean plus or minus 3 sigma passed 4 mV on several slices. With 80 um the
+   planted 10 mV still left 2.5 mV, and the memory rose to 241 uV at ss_hot.
+9. PHI1S back to its first delay (52 um of rppd), keeping the 16 um short,
+   the longer phase 1, the later PHI3 and the moved CLKO. This is the circuit
+   as built. The memory is 467 uV (+24 mV slice) and 519 uV (-24 mV slice) at
+   ss_hot, 115 uV at ss_cold, 60 uV at tt and 6 uV at ff_cold, with the drawn
+   slice and latch extracted, against 850 uV at ss_hot for the first circuit
+   read 3 ns after CLK fell.
 
-The short now ends about 3.4 ns before PHI1 falls at ss_hot, where it ended
-4.8 ns before. The loop then stores less of the preamplifier's own offset:
-with 10 mV planted at one input gate, 3.0 mV reaches the threshold at ss_hot
-against 1.9 mV before. The mismatch rows (thr_m3 to thr_p3) carry that cost.
-
-The row is met at every corner on the schematic. At ff_cold the run with the
-project's solver settings stopped once with "timestep too small" on node refp;
-see the design notes.
+The row stays unmet at ss_hot and ss_cold, listed with its figures. Its best figure at ss_hot, 61 uV,
+came with attempt 7, which the threshold rows do not allow. Both can hold only
+with about 1.5 ns more of phase 1 at ss_hot or a loop faster by a third. The
+first would cut PHI3's time before CLK rises below 3.5 ns at ss_cold, where
+the RC delays are longest. The second needs more tail current or more gm per
+unit of top-plate capacitance, and the power limit leaves about 0.15 mW, one
+more tail unit in each slice.
