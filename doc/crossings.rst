@@ -36,8 +36,11 @@ Results
 -------
 
 Every figure below comes from the run of ``make crossings`` on the work tree
-of commit 5bdf657 with the schematics of the blocks. The latch bench ran the
-drawn latch, extracted.
+of commit 5bdf657, with the schematics of the blocks and the drawn latch
+extracted. That circuit held the top-plate short about 3 ns longer (PHI1S
+from a 100 um delay resistor) and drove PHI3 at full strength. The clkgen,
+switches and memory rows contain the phase generator and were not run again
+on the final circuit, where the short is shorter and the memory higher.
 
 .. list-table::
    :header-rows: 1
