@@ -39,22 +39,14 @@ def stop_time(count, period):
     return timing.code_read(timing.START_CYCLES + count - 1, period) + period
 
 
-def thresholds_include(span_mv):
+def thresholds_include(span_mv, names=tuple(timing.SLICE_NAMES)):
     text = HEADER
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
-        levels = staircase_levels_mv(nominal, span_mv)
-        text += differential_source(name, levels, PERIOD)
+        if name in names:
+            text += differential_source(name, staircase_levels_mv(nominal, span_mv), PERIOD)
     last = timing.START_CYCLES + len(staircase_levels_mv(0.0, span_mv)) - 1
     stop = timing.decision_read(last, PERIOD) + 1e-9
     text += f".param tstop={stop * 1e9:.1f}n\n"
-    return text
-
-
-def slice_include():
-    text = HEADER
-    text += differential_source("p3", staircase_levels_mv(timing.THRESHOLDS_MV[-1]), PERIOD)
-    last = timing.START_CYCLES + len(staircase_levels_mv(0.0)) - 1
-    text += f".param tstop={(timing.decision_read(last, PERIOD) + 1e-9) * 1e9:.1f}n\n"
     return text
 
 
@@ -68,7 +60,7 @@ def channel_include(levels_mv, period):
 INCLUDES = {
     "thresholds.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV),
     "cm.inc": lambda: thresholds_include(CM_SPAN_MV),
-    "slice.inc": slice_include,
+    "slice.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV, names=("p3",)),
     "ramp.inc": lambda: channel_include(RAMP_MV, 20e-9),
     "ramp100.inc": lambda: channel_include(RAMP_MV, 10e-9),
     "memory.inc": lambda: channel_include(MEMORY_MV, 20e-9),
