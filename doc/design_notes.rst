@@ -73,7 +73,11 @@ Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short
    1.4 mV sigma at ss_hot and 0.8 to 1.2 mV at ss_cold, so mean plus or minus
    3 sigma passed 4 mV on five slices at ss_hot and one at ss_cold. PHI1S is
    back to 27 kOhm and 100 fF, and the memory row misses at ss_hot and
-   ss_cold again (519 and 115 uV, drawn slice and latch extracted). doc/attempts/memory.rst has the
+   ss_cold again (519 and 115 uV, drawn slice and latch extracted). With it,
+   20 samples at ss_hot (``signoff sim`` of the thresholds bench, drawn slice
+   and latches extracted) scatter by 0.58 to 0.91 mV sigma, every sample
+   gives a threshold, and the worst mean plus or minus 3 sigma is +3.39 mV
+   (-24 mV slice), against +4.66 mV with the longer short. doc/attempts/memory.rst has the
    trade.
 
 Latch output read before it had resolved

@@ -42,7 +42,7 @@ not met.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | see doc/design_notes.rst | ss_hot, ss_cold | slice p3 and latches extracted | final | see the notes |
+| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.39 mV (-24 mV slice) | ss_hot | slice p3 and latches extracted | final | met |
 | Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | -3.25 mV (+24 mV slice) | tt (ff_cold -2.99 mV) | slice p3 and latches extracted | CI of da12a32, PHI1S 100 um | met there |
 | Drawn +24 mV slice alone, nominal | +/-4 mV | -1.125 mV | ff_cold | extracted | PHI1S 100 um | met |
 | Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.75 mV | ss_hot only run | extracted | PHI1S 100 um | met there |
