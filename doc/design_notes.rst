@@ -288,9 +288,10 @@ alpha and gain with the extracted preamplifier
    each input explains and is not yet traced to one element.
 
 The +24 mV threshold
-   The drawn slice alone on its own staircase (``slice`` bench, nominal)
-   reads -0.875 mV at tt, -0.625 mV at ss_hot and ss_cold and -1.125 mV at
-   ff_cold, against -0.375 mV at tt for its schematic. The slower extracted
+   The drawn slice alone on its own staircase (``slice`` bench, nominal,
+   ``signoff run signoff/slice_p3.toml`` on the final circuit) reads -0.875 mV
+   at tt, -0.375 mV at ss_hot and ss_cold and -1.125 mV at ff_cold, against
+   -0.375 mV at tt for its schematic (with the longer PHI1S). The slower extracted
    output keeps more of the reference sag at PHI3, which is the compression
    described under Channel.
 

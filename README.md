@@ -44,7 +44,7 @@ not met.
 |---|---|---|---|---|---|---|
 | Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.39 mV (-24 mV slice) | ss_hot | slice p3 and latches extracted | final | met |
 | Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | -3.25 mV (+24 mV slice) | tt (ff_cold -2.99 mV) | slice p3 and latches extracted | CI of da12a32, PHI1S 100 um | met there |
-| Drawn +24 mV slice alone, nominal | +/-4 mV | -1.125 mV | ff_cold | extracted | PHI1S 100 um | met |
+| Drawn +24 mV slice alone, nominal | +/-4 mV | -1.125 mV | ff_cold | extracted | final, `signoff run signoff/slice_p3.toml` (SIGNOFF PASS) | met |
 | Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.75 mV | ss_hot only run | extracted | PHI1S 100 um | met there |
 | Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 166 uV | ss_hot | schematic | final | met, stretch met |
 | Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | final | met |
