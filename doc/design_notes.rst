@@ -77,7 +77,9 @@ Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short
    20 samples at ss_hot (``signoff sim`` of the thresholds bench, drawn slice
    and latches extracted) scatter by 0.58 to 0.91 mV sigma, every sample
    gives a threshold, and the worst mean plus or minus 3 sigma is +3.39 mV
-   (-24 mV slice), against +4.66 mV with the longer short. doc/attempts/memory.rst has the
+   (-24 mV slice), against +4.66 mV with the longer short. At ss_cold 18
+   of 20 samples gave a worst of +2.38 mV; the other two stopped in the
+   solver (see "Timestep too small at ff_cold" below). doc/attempts/memory.rst has the
    trade.
 
 Latch output read before it had resolved
@@ -243,7 +245,14 @@ Timestep too small at ff_cold
    small" on node refp, where seven latches fire at once and pull REFP down
    by 19 mV through the preamplifiers and the arrays. Every simulation now
    runs with abstol = 1e-11 (10 pA), which cured it and left the tt result
-   and run time unchanged (5.46 uV in 93 s against 92 s).
+   and run time unchanged (5.46 uV in 93 s against 92 s). PHI3's driver is
+   now half as strong, which cured the same stop at the ff_wcs crossing.
+   Three thresholds runs of 120 still stopped the same way, at ss_cold
+   (samples 5 and 8 of the final circuit) and at ff_cold (sample 18 of the CI
+   run of da12a32), on node clk, whose only load was one inverter's gate
+   behind the 50 Ohm source. The bench fixture now gives the CLK pin 20 fF of
+   pin and wire capacitance, and both ss_cold samples then ran through (in
+   319 and 405 s). The ff_cold sample was not run again.
 
 A thresholds run took 3.8 minutes on one core
    With reltol = 1e-4 a 1 us transient of the channel took 227 s at tt. With
