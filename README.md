@@ -33,9 +33,10 @@ runs extracted whole and every slice's latch runs extracted; the other six
 preamplifiers, the arrays, the phase generator, the bootstrapped lines and the
 bias run as schematics. Every figure below comes from a `signoff sim` run of a
 single bench, or from `signoff run signoff/slice_p3.toml`, on the work tree.
-The run column says which circuit it was: "final" is the commit that adds this
-table, and "PHI1S 100 um" is the same circuit with the top-plate short held
-about 3 ns longer, which changes only the benches that contain the phase
+The run column says which circuit it was: "final" is the circuit of this
+commit, run before the bench clock pin got its 20 fF (the only later change),
+and "PHI1S 100 um" is the same circuit with the top-plate short held about
+3 ns longer, which changes only the benches that contain the phase
 generator. A clean-clone `.ci/run` of commit da12a32 (PHI1S 100 um) was
 stopped after its thresholds runs. `signoff/pending` lists every row that is
 not met.
