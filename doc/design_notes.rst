@@ -252,7 +252,13 @@ Timestep too small at ff_cold
    run of da12a32), on node clk, whose only load was one inverter's gate
    behind the 50 Ohm source. The bench fixture now gives the CLK pin 20 fF of
    pin and wire capacitance, and both ss_cold samples then ran through (in
-   319 and 405 s). The ff_cold sample was not run again.
+   319 and 405 s). Sample 1 of a later ff_cold run still stopped on node
+   refp with it, and ran through with reltol = 7e-4 (344 s, four runs side
+   by side). Every simulation now runs with reltol = 7e-4, which is tighter
+   than before, so it moves no figure the wrong way, and costs about 15
+   percent of run time. The thresholds staircase spans +/-4.5 mV to pay for
+   it: a sample beyond that never flips and fails the row, which it would
+   fail anyway.
 
 A thresholds run took 3.8 minutes on one core
    With reltol = 1e-4 a 1 us transient of the channel took 227 s at tt. With
@@ -374,6 +380,8 @@ On eight cores that is about 95 minutes if every core stays busy, which is
 over the 60 minutes aimed at and inside the 120-minute limit. The thresholds
 runs hold 70 percent of it. Each run takes 1.8 times as long as with
 schematics, because the extracted slice and latch split every finger into a
-device of its own and add their wiring. The span of the staircase is already
-+/-5 mV; a narrower one would leave samples that never flip. The layout fault
+device of its own and add their wiring. The table was made with reltol = 1e-3
+and a +/-5 mV staircase. The tighter reltol of the final settings costs about
+15 percent and the +/-4.5 mV staircase saves about 9 percent of the
+thresholds runs, neither measured in a whole run. The layout fault
 is aimed at LVS, which takes seconds.

@@ -177,7 +177,7 @@ channel as first built, with measurements of its runs.
        bring it near its 120-minute limit. The README's test command needed
        pytest, which a fresh machine lacks.
      - medium
-     - A span of +/-5 mV for the thresholds staircase and +/-2.5 mV for the
+     - A span of +/-4.5 mV for the thresholds staircase and +/-2.5 mV for the
        common-mode bench, a table of core-seconds for every bench in the
        design notes, the layout fault aimed at LVS, and ``make test`` making
        its own environment.

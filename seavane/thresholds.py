@@ -9,7 +9,7 @@ import sys
 from seavane import timing
 from seavane.waveform import WaveformError, read_table, run_directory, sample
 
-STAIRCASE_SPAN_MV = 5.0
+STAIRCASE_SPAN_MV = 4.5
 CM_SPAN_MV = 2.5
 STAIRCASE_STEP_MV = 0.25
 PERIOD = 20e-9
