@@ -77,7 +77,8 @@ Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short
    20 samples at ss_hot (``signoff sim`` of the thresholds bench, drawn slice
    and latches extracted) scatter by 0.58 to 0.91 mV sigma, every sample
    gives a threshold, and the worst mean plus or minus 3 sigma is +3.39 mV
-   (-24 mV slice), against +4.66 mV with the longer short. At ss_cold 18
+   (-24 mV slice), against +4.66 mV with the longer short; with the latch
+   pair at 20 um it is +3.18 mV (-24 mV slice, same bench and corner). At ss_cold 18
    of 20 samples gave a worst of +2.38 mV; the other two stopped in the
    solver (see "Timestep too small at ff_cold" below). doc/attempts/memory.rst has the
    trade.
@@ -195,6 +196,26 @@ Offset read low from the operating point
    PHI3B now resets them, and the bench judges the second strobe at the
    channel's timing (2.45 against 2.17 mV sigma before).
 
+Overdrive 88 percent settled at ss_cold once the latch was extracted
+   The clean-clone CI of commit e44e70d gave overdrive_settled 87.97 percent
+   at ss_cold against 90 (``preamp`` bench, schematic preamplifier, latch
+   extracted). Read in that bench's waveforms at ss_cold: the top plates'
+   difference is 98.9 percent settled 1 ns after the reference lines rise
+   and 99.8 percent at 3.5 ns, so the error sits on the preamplifier
+   outputs, which settle with one time constant of 1.54 ns (11.8 percent
+   left at 3.5 ns, 6.1 percent at 4.5 ns). 10 fF more on each output adds
+   0.11 ns, so the outputs carry about 140 fF behind about 11 kOhm. With
+   the latch taken off they settle 98.2 percent, with the schematic latch
+   90.65 percent, with the extracted one 87.97 percent: the latch input
+   pair's gate (40 um by 0.5 um a side, its channel held near threshold by
+   the floating tail during reset, the tail a virtual ground for the
+   difference) is more than half of the load, and the drawn gate rows add
+   about 10 fF. The pair is now 20 um (2 um fingers, same order and
+   dummies), which gives 92.4 percent at ss_cold with the latch extracted.
+   A 30 um pair gave 92.5 percent with the schematic latch, too little
+   room once extracted. The pair's offset rises by about the square root
+   of two; the latch_offset row keeps its 2.5 mV limit.
+
 Late output from half-switched buffers
    The common-mode dip of the regenerating nodes half-switched both buffers.
    Their threshold is now skewed low.
@@ -297,15 +318,17 @@ alpha and gain with the extracted preamplifier
    0.903 to 0.841 at ff_cold, below the 0.85 that the budget assumed, and
    alpha times gain from 5.25 to 5.10 at ss_hot. The overdrive 3.5 ns after
    the reference lines rise is 87 percent settled at ss_hot against 93
-   percent. Magic gives each neutralising device, whose drain and source are
+   percent (both with the 40 um latch pair of that time, which the
+   narrower pair since makes a lighter load). Magic gives each neutralising device, whose drain and source are
    one net, 10.3 um2 of diffusion and 129 um of edge on the output, which
    slows the output. The loss of alpha is larger than the 7.3 fF of wiring on
    each input explains and is not yet traced to one element.
 
 The +24 mV threshold
    The drawn slice alone on its own staircase (``slice`` bench, nominal,
-   ``signoff run signoff/slice_p3.toml`` on the final circuit) reads -0.875 mV
-   at tt, -0.375 mV at ss_hot and ss_cold and -1.125 mV at ff_cold, against
+   ``signoff run signoff/slice_p3.toml``) read -0.875 mV at tt, -0.375 mV at
+   ss_hot and ss_cold and -1.125 mV at ff_cold with the 40 um latch pair, and
+   -0.625, -0.375, -0.375 and -0.875 mV with the 20 um pair, against
    -0.375 mV at tt for its schematic (with the longer PHI1S). The slower extracted
    output keeps more of the reference sag at PHI3, which is the compression
    described under Channel.
@@ -383,5 +406,7 @@ schematics, because the extracted slice and latch split every finger into a
 device of its own and add their wiring. The table was made with reltol = 1e-3
 and a +/-5 mV staircase. The tighter reltol of the final settings costs about
 15 percent and the +/-4.5 mV staircase saves about 9 percent of the
-thresholds runs, neither measured in a whole run. The layout fault
+thresholds runs, neither measured in a whole run. The clean-clone CI of
+commit e44e70d, with both, took 5,214 s from start to end, 4,971 s of them
+in the channel's spec stage. The layout fault
 is aimed at LVS, which takes seconds.

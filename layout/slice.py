@@ -146,6 +146,9 @@ LATCH_TOP = 22.64
 LATCH_PAD = 0.39
 TWIST = 0.7
 
+# Top of the input pair's 2 um fingers, whose drains the straps above reach down to
+PAIR_TOP = 7.0
+
 # Left ends of the devices of the N side, cross-coupled fingers first
 CROSS_X = (0.73, 2.3)
 PRECHARGE_X = 3.9
@@ -208,8 +211,8 @@ def draw_latch(layout):
     # join the tail under the pair
     box(cell, "Metal1", -9.76, 2.6, 9.76, 2.9)
 
-    # place the input pair with one dummy finger at each end
-    place(cell, pcell(layout, "nmos", w="88u", l="0.5u", ng=22), -9.83, 5.0)
+    # place the input pair, 2 um fingers, with one dummy finger at each end
+    place(cell, pcell(layout, "nmos", w="44u", l="0.5u", ng=22), -9.83, 5.0)
 
     def strip(k):
         return -9.68 + 0.88 * k
@@ -242,7 +245,7 @@ def draw_latch(layout):
         box(cell, "Metal1", x - 0.13, y_gate, x + 0.13, 4.79)
         via(cell, x, y_gate, width=LATCH_PAD)
         y_drain = 9.6 if lower else 10.3
-        box(cell, "Metal1", x - 0.08, 9.0, x + 0.08, y_drain)
+        box(cell, "Metal1", x - 0.08, PAIR_TOP, x + 0.08, y_drain)
         via(cell, x, y_drain, width=LATCH_PAD)
         ends.setdefault(kind, []).append(x)
 
@@ -312,7 +315,7 @@ def draw_latch_half(layout, cell, s):
 
     # take the sources down, the inner one onto the pair drain below it
     inner, outer = CROSS_X[0] + 0.15, CROSS_X[1] + 0.15
-    sbox(cell, "Metal1", s, inner - 0.08, 9.0, inner + 0.08, 10.9)
+    sbox(cell, "Metal1", s, inner - 0.08, PAIR_TOP, inner + 0.08, 10.9)
     sbox(cell, "Metal1", s, outer - 0.08, 10.3, outer + 0.08, 10.9)
     via(cell, s * outer, 10.3, width=LATCH_PAD)
 

@@ -6,8 +6,8 @@
 XMTAIL TAIL PHI3 VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ weak on purpose, keeps the pair near weak inversion for gain
 
 * Input pair
-XMINP SP INP TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ WL = 20 um2, 1.2 mV sigma of the pair
-XMINN SN INN TAIL VSS sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ matched to XMINP
+XMINP SP INP TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ WL = 10 um2, 1.7 mV sigma of the pair; its gate is about half the preamplifier output load, which sets the overdrive settling
+XMINN SN INN TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ matched to XMINP
 
 * Cross-coupled inverters
 XMNP OP ON SP VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 um2, its mismatch reaches the input at about a quarter

@@ -115,6 +115,12 @@ Attempts after the analysis
    slice and latch extracted, against 850 uV at ss_hot for the first circuit
    read 3 ns after CLK fell.
 
+Later the latch input pair was narrowed from 40 to 20 um a side, a change
+made for the overdrive's settling and not counted as an attempt here. The
+memory at ss_hot is then 507 uV (+24 mV slice) and 454 uV (-24 mV slice),
+``signoff sim`` of the memory bench with the drawn slice and latch
+extracted; the other corners were not rerun with it.
+
 The row stays unmet at ss_hot and ss_cold, listed with its figures. Its best figure at ss_hot, 61 uV,
 came with attempt 7, which the threshold rows do not allow. Both can hold only
 with about 1.5 ns more of phase 1 at ss_hot or a loop faster by a third. The
