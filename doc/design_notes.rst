@@ -214,7 +214,12 @@ Overdrive 88 percent settled at ss_cold once the latch was extracted
    dummies), which gives 92.4 percent at ss_cold with the latch extracted.
    A 30 um pair gave 92.5 percent with the schematic latch, too little
    room once extracted. The pair's offset rises by about the square root
-   of two; the latch_offset row keeps its 2.5 mV limit.
+   of two; the latch_offset row keeps its 2.5 mV limit. In the clean-clone
+   CI of commit b264f20 the row reads 92.4 percent at ss_cold, latch_offset
+   1.39 mV, latch_delay 2.02 ns and the worst threshold +3.18 mV (ss_hot).
+   The memory row moved from 519, 115, 60 and 6 uV (ss_hot, ss_cold, tt,
+   ff_cold) to 507, 135, 83 and 39 uV; how the lighter output load moves
+   the memory at each corner was not traced.
 
 Late output from half-switched buffers
    The common-mode dip of the regenerating nodes half-switched both buffers.
@@ -408,5 +413,5 @@ and a +/-5 mV staircase. The tighter reltol of the final settings costs about
 15 percent and the +/-4.5 mV staircase saves about 9 percent of the
 thresholds runs, neither measured in a whole run. The clean-clone CI of
 commit e44e70d, with both, took 5,214 s from start to end, 4,971 s of them
-in the channel's spec stage. The layout fault
+in the channel's spec stage, and that of commit b264f20 took 5,319 s. The layout fault
 is aimed at LVS, which takes seconds.

@@ -119,7 +119,8 @@ Later the latch input pair was narrowed from 40 to 20 um a side, a change
 made for the overdrive's settling and not counted as an attempt here. The
 memory at ss_hot is then 507 uV (+24 mV slice) and 454 uV (-24 mV slice),
 ``signoff sim`` of the memory bench with the drawn slice and latch
-extracted; the other corners were not rerun with it.
+extracted. The clean-clone CI of commit b264f20, with that pair, gives
+507 uV at ss_hot, 135 uV at ss_cold, 83 uV at tt and 39 uV at ff_cold.
 
 The row stays unmet at ss_hot and ss_cold, listed with its figures. Its best figure at ss_hot, 61 uV,
 came with attempt 7, which the threshold rows do not allow. Both can hold only

@@ -31,39 +31,38 @@ The +24 mV slice (array, switches, preamplifier and latch) is drawn by
 layout/slice.py and passes DRC and LVS. In the channel's benches that slice
 runs extracted whole and every slice's latch runs extracted; the other six
 preamplifiers, the arrays, the phase generator, the bootstrapped lines and the
-bias run as schematics. Every figure below comes from a `signoff sim` run of a
-single bench, or from `signoff run signoff/slice_p3.toml`, on the work tree.
-The run column says which circuit it was: "final" is the circuit of this
-commit; "40 um latch" is the same circuit with the latch input pair twice as
-wide (40 um a side, the only later change), run before the bench clock pin
-got its 20 fF; "PHI1S 100 um" is the 40 um latch circuit with the top-plate
-short held about 3 ns longer, which changes only the benches that contain
-the phase generator. The clean-clone `.ci/run` of commit e44e70d (40 um
-latch) met every row but the pending ones and overdrive_settled (87.97
-percent at ss_cold), which the narrower latch pair mends (design notes,
-Latch). `signoff/pending` lists every row that is not met.
+bias run as schematics. Every figure below comes from the clean-clone
+`.ci/run` of commit b264f20 ("CI of b264f20" in the run column), whose
+circuit later commits leave as it is. That CI took 88.6 minutes on 8 cores
+and ended SIGNOFF OPEN for signoff/seavane.toml (every failed row on the
+pending list) and SIGNOFF PASS for signoff/slice_p3.toml.
+The CI of commit e44e70d, whose latch input pair was twice as wide (40 um a
+side), missed overdrive_settled (87.97 percent at ss_cold), which the
+narrower pair mends (design notes, Latch).
+`signoff/pending` lists every row that is not met.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.18 mV (-24 mV slice) | ss_hot | slice p3 and latches extracted | final | met |
-| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | -3.25 mV (+24 mV slice) | tt (ff_cold -2.99 mV) | slice p3 and latches extracted | CI of da12a32, PHI1S 100 um | met there |
-| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | final, `signoff run signoff/slice_p3.toml` (SIGNOFF PASS) | met |
-| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 92.4 % | ss_cold | preamp schematic, latch extracted | final | met |
-| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.75 mV | ss_hot only run | extracted | PHI1S 100 um | met there |
-| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 166 uV | ss_hot | schematic | 40 um latch | met, stretch met |
-| Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | final | met |
-| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | tt only run | extracted | PHI1S 100 um | met there |
-| Power at 50 MS/s, without the encoder's logic | 1.1 mW | 0.942 mW | tt | extracted | PHI1S 100 um | met |
-| Phase margin of the phi1 loop, differential and common mode | 60 deg | 87.6 and 114 deg | ss_cold | preamp schematic | 40 um latch | met |
-| Memory of a +/-34 mV sample at VIN | 100 uV | 507 uV | ss_hot (115 uV at ss_cold, 40 um latch) | extracted | final | missed |
-| Latch offset, sigma over 20 samples | 2.5 mV | 1.39 mV | tt only run | latch extracted | final | met there |
-| Largest VGS, VGD or VDS of any switch or driver | 1.6 V | 1.53 V | ff_cold | schematic | PHI1S 100 um, strobe at full strength | met |
-| Bottom plate's residual of a 68 mV step | 10 uV | under 0.01 uV | ss_cold | schematic | same | met |
-| PHI3 high before the latch resets | 3.5 ns | 3.70 ns | ss_cold | schematic | 40 um latch | met |
+| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.18 mV (-24 mV slice) | ss_hot (tt -2.69, ss_cold -2.20, ff_cold +3.03 mV) | slice p3 and latches extracted | CI of b264f20 | met |
+| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | CI of b264f20, signoff/slice_p3.toml | met |
+| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 92.4 % | ss_cold | preamp schematic, latch extracted | CI of b264f20 | met |
+| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.5 mV | tt, ss_hot, ss_cold | extracted | CI of b264f20 | met |
+| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 166 uV | ss_hot | schematic | CI of b264f20 | met, stretch met |
+| Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | CI of b264f20 | met |
+| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of b264f20 | met |
+| Ramp at 100 MS/s, codes never produced (stretch) | 0 | 7 | tt, ss_hot, ss_cold (0 at ff_cold) | extracted | CI of b264f20 | stretch missed |
+| Power at 50 MS/s, without the encoder's logic | 1.1 mW | 0.909 mW | tt | extracted | CI of b264f20 | met |
+| Phase margin of the phi1 loop, differential and common mode | 60 deg | 88.4 and 114 deg | ss_cold | preamp schematic | CI of b264f20 | met |
+| Memory of a +/-34 mV sample at VIN | 100 uV | 507 uV | ss_hot (135 ss_cold, 83 tt, 39 ff_cold) | extracted | CI of b264f20 | missed |
+| Latch offset, sigma over 20 samples | 2.5 mV | 1.39 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of b264f20 | met |
+| Largest VGS, VGD or VDS of any switch or driver | 1.6 V | 1.52 V | ff_cold | schematic | CI of b264f20 | met |
+| Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of b264f20 | met |
+| PHI3 high before the latch resets | 3.5 ns | 3.70 ns | ss_cold | schematic | CI of b264f20 | met |
 
-The extracted preamplifier, run in its own bench with the 40 um latch pair,
-gives alpha 0.841 at ff_cold and 87 percent settling 3.5 ns after the reference lines at ss_hot, below the
-0.85 and 90 percent that the budget assumed. The rows alpha and
+The extracted preamplifier, run in its own bench (`signoff sim`, work tree)
+with the 40 um latch pair, gives alpha 0.841 at ff_cold and 87 percent
+settling 3.5 ns after the reference lines at ss_hot, below the 0.85 and 90
+percent that the budget assumed. The rows alpha and
 overdrive_settled judge its schematic, because the six undrawn slices use it.
 The model, the encoder's bench, reset test and flow, and the datasheet are not
 built yet, so their rows are open.
