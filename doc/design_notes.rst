@@ -207,13 +207,11 @@ Overdrive 88 percent settled at ss_cold once the latch was extracted
    0.11 ns, so the outputs carry about 140 fF behind about 11 kOhm. With
    the latch taken off they settle 98.2 percent, with the schematic latch
    90.65 percent, with the extracted one 87.97 percent: the latch input
-   pair's gate (40 um by 0.5 um a side, its channel held near threshold by
-   the floating tail during reset, the tail a virtual ground for the
-   difference) is more than half of the load, and the drawn gate rows add
-   about 10 fF. The pair is now 20 um (2 um fingers, same order and
+   pair's gate (40 um by 0.5 um a side) is more than half of the load, and
+   the drawn gate rows add about 10 fF. With the schematic latch its share
+   fell with the pair's width: 92.5 percent with 30 um, 94.4 with 20 um. The pair is now 20 um (2 um fingers, same order and
    dummies), which gives 92.4 percent at ss_cold with the latch extracted.
-   A 30 um pair gave 92.5 percent with the schematic latch, too little
-   room once extracted. The pair's offset rises by about the square root
+   30 um would have left too little room once extracted. The pair's offset rises by about the square root
    of two; the latch_offset row keeps its 2.5 mV limit. In the clean-clone
    CI of commit b264f20 the row reads 92.4 percent at ss_cold, latch_offset
    1.39 mV, latch_delay 2.02 ns and the worst threshold +3.18 mV (ss_hot).
