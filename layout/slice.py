@@ -146,8 +146,11 @@ LATCH_TOP = 22.64
 LATCH_PAD = 0.39
 TWIST = 0.7
 
-# Top of the input pair's 2 um fingers, whose drains the straps above reach down to
-PAIR_TOP = 7.0
+# Input pair: 22 fingers of 2 um (ten units of two and a dummy at each end) from
+# y = PAIR_Y; the drain straps above reach down to the fingers' top
+PAIR_Y = 5.0
+PAIR_FINGER = 2.0
+PAIR_TOP = PAIR_Y + PAIR_FINGER
 
 # Left ends of the devices of the N side, cross-coupled fingers first
 CROSS_X = (0.73, 2.3)
@@ -211,8 +214,8 @@ def draw_latch(layout):
     # join the tail under the pair
     box(cell, "Metal1", -9.76, 2.6, 9.76, 2.9)
 
-    # place the input pair, 2 um fingers, with one dummy finger at each end
-    place(cell, pcell(layout, "nmos", w="44u", l="0.5u", ng=22), -9.83, 5.0)
+    # place the input pair with one dummy finger at each end
+    place(cell, pcell(layout, "nmos", w=f"{22 * PAIR_FINGER:g}u", l="0.5u", ng=22), -9.83, PAIR_Y)
 
     def strip(k):
         return -9.68 + 0.88 * k
@@ -221,7 +224,7 @@ def draw_latch(layout):
         return -9.49 + 0.88 * k, -8.99 + 0.88 * k
 
     for k in [0, 22] + list(range(1, 22, 2)):
-        box(cell, "Metal1", strip(k) - 0.08, 2.6, strip(k) + 0.08, 5.0)
+        box(cell, "Metal1", strip(k) - 0.08, 2.6, strip(k) + 0.08, PAIR_Y)
 
     # tie the dummy gates to the tail
     for k, outer in ((0, 0), (21, 22)):
