@@ -6,7 +6,7 @@
 XMTAIL TAIL PHI3 VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ weak on purpose, keeps the pair near weak inversion for gain
 
 * Input pair
-XMINP SP INP TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ WL = 10 um2, 1.7 mV sigma of the pair; its gate is about half the preamplifier output load, which sets the overdrive settling
+XMINP SP INP TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ WL = 10 um2, 1.7 mV sigma of the pair; its gate loads the preamplifier output, and at 40 um it was over half that load and held the overdrive below 90 % settled at ss_cold
 XMINN SN INN TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ matched to XMINP
 
 * Cross-coupled inverters
