@@ -4,7 +4,8 @@ import os
 import sys
 
 from seavane import timing
-from seavane.thresholds import CM_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV, staircase_levels_mv
+from seavane.thresholds import (CM_SPAN_MV, COARSE_STEP_MV, FINE_MARGIN_MV, PERIOD, STAIRCASE_SPAN_MV,
+                                STAIRCASE_STEP_MV, coarse_levels_mv, fine_count, staircase_levels_mv)
 
 RAMP_MV = list(range(-34, 35))
 MEMORY_MV = [-34, 24, 34, 24, 34, 25, 34, -24, -34, -24, -34, -23]
@@ -50,6 +51,50 @@ def thresholds_include(span_mv, names=tuple(timing.SLICE_NAMES)):
     return text
 
 
+def parametric_source(name, count, period):
+    """Two PWL sources stepping from start_NAME by step_NAME, so alterparam can move them."""
+    expressions = [f"start_{name}+{index}*step_{name}" for index in range(count)]
+    sides = []
+    for pin, sign in (("p", ""), ("n", "-")):
+        points = [(0.0, expressions[0])]
+        for index in range(1, count):
+            start = timing.level_change(timing.START_CYCLES + index, period)
+            points.append((start, expressions[index - 1]))
+            points.append((start + timing.EDGE, expressions[index]))
+        pairs = [f"{time * 1e9:.3f}n {{{sign}0.5*({value})}}" for time, value in points]
+        rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+        body = "\n+ ".join(rows)
+        sides.append(f"Vd{pin}_{name} src{pin}_{name} cm pwl(\n+ {body})\n")
+    return "".join(sides)
+
+
+def two_pass_include():
+    """Sources and constants of the two-pass thresholds bench.
+
+    The first pass runs the coarse levels from the .param values below; the
+    deck's control section then moves start_NAME and step_NAME to the fine
+    levels around each slice's flip and runs again.
+    """
+    coarse_count = len(coarse_levels_mv(0.0))
+    count = max(coarse_count, fine_count())
+    text = HEADER
+    for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
+        text += parametric_source(name, count, PERIOD)
+        text += (f".param start_{name}={(nominal - STAIRCASE_SPAN_MV) * 1e-3:.6f} "
+                 f"step_{name}={COARSE_STEP_MV * 1e-3:.6f}\n")
+        text += f".csparam nominal_{name}={nominal * 1e-3:.6f}\n"
+    coarse_stop = timing.decision_read(timing.START_CYCLES + coarse_count - 1, PERIOD) + 1e-9
+    fine_stop = timing.decision_read(timing.START_CYCLES + fine_count() - 1, PERIOD) + 1e-9
+    decode = timing.CLOCK_DELAY + 0.475 * PERIOD
+    text += f".param tstop={coarse_stop * 1e9:.1f}n\n"
+    text += (f".csparam coarse_stop={coarse_stop * 1e9:.1f}n fine_stop={fine_stop * 1e9:.1f}n\n"
+             f".csparam decode_delay={decode * 1e9:.2f}n period={PERIOD * 1e9:.1f}n "
+             f"start_cycles={timing.START_CYCLES}\n"
+             f".csparam coarse_first={-STAIRCASE_SPAN_MV * 1e-3:.6f} coarse_step={COARSE_STEP_MV * 1e-3:.6f} "
+             f"fine_step={STAIRCASE_STEP_MV * 1e-3:.6f} fine_margin={FINE_MARGIN_MV * 1e-3:.6f}\n")
+    return text
+
+
 def channel_include(levels_mv, period):
     text = HEADER
     text += differential_source("in", levels_mv, period)
@@ -58,7 +103,7 @@ def channel_include(levels_mv, period):
 
 
 INCLUDES = {
-    "thresholds.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV),
+    "thresholds.inc": two_pass_include,
     "cm.inc": lambda: thresholds_include(CM_SPAN_MV),
     "slice.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV, names=("p3",)),
     "ramp.inc": lambda: channel_include(RAMP_MV, 20e-9),

@@ -14,15 +14,45 @@ CM_SPAN_MV = 2.5
 STAIRCASE_STEP_MV = 0.25
 PERIOD = 20e-9
 
+# Two passes: a coarse staircase brackets each flip, then a fine one resolves it
+COARSE_STEP_MV = 1.5
+FINE_MARGIN_MV = 0.25
+
 
 class MeasurementError(Exception):
     """A decision record from which no threshold can be found."""
 
 
-def staircase_levels_mv(nominal_mv, span_mv=STAIRCASE_SPAN_MV):
+def staircase_levels_mv(nominal_mv, span_mv=STAIRCASE_SPAN_MV, step_mv=STAIRCASE_STEP_MV):
     """Input levels of one slice's staircase, in conversion order."""
-    count = int(round(2 * span_mv / STAIRCASE_STEP_MV)) + 1
-    return [nominal_mv - span_mv + index * STAIRCASE_STEP_MV for index in range(count)]
+    count = int(round(2 * span_mv / step_mv)) + 1
+    return [nominal_mv - span_mv + index * step_mv for index in range(count)]
+
+
+def coarse_levels_mv(nominal_mv):
+    """Levels of the first pass, which brackets the flip."""
+    return staircase_levels_mv(nominal_mv, STAIRCASE_SPAN_MV, COARSE_STEP_MV)
+
+
+def fine_count():
+    """Conversions of the second pass: one coarse step and a margin each side."""
+    return int(round((COARSE_STEP_MV + 2 * FINE_MARGIN_MV) / STAIRCASE_STEP_MV)) + 1
+
+
+def fine_levels_mv(coarse, decisions):
+    """Levels of the second pass from the first pass's decisions.
+
+    The first level whose decision is 1 and the level below it bracket the
+    flip. The bench makes the same choice in its control section; this is
+    the reference that its tests and the post check hold it to.
+    """
+    if len(coarse) != len(decisions) or not coarse:
+        raise MeasurementError("coarse levels and decisions differ in number")
+    if 1 not in decisions:
+        raise MeasurementError(f"the coarse pass never flips up to {coarse[-1]:.3f} mV")
+    above = decisions.index(1)
+    start = coarse[above] - COARSE_STEP_MV - FINE_MARGIN_MV
+    return [start + index * STAIRCASE_STEP_MV for index in range(fine_count())]
 
 
 def find_flip(levels, decisions, polarity=1):
@@ -142,9 +172,31 @@ def measure_table(path, period=PERIOD, names=tuple(timing.SLICE_NAMES)):
     return results
 
 
+def check_passes(coarse_path, results, period=PERIOD):
+    """Drop a fine result that lies outside the bracket of its coarse pass."""
+    columns = read_table(coarse_path)
+    for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
+        result = results.get(name)
+        if result is None or result["error_mv"] is None:
+            continue
+        try:
+            levels, decisions, _ = slice_record(columns, name, period)
+            coarse = find_flip(levels, decisions) - nominal
+        except MeasurementError as problem:
+            print(f"slice {name}: coarse pass: {problem}", file=sys.stderr)
+            result["error_mv"] = None
+            continue
+        if abs(result["error_mv"] - coarse) > 0.5 * (COARSE_STEP_MV + STAIRCASE_STEP_MV):
+            print(f"slice {name}: fine flip {result['error_mv']:+.3f} mV lies outside the coarse "
+                  f"bracket around {coarse:+.3f} mV", file=sys.stderr)
+            result["error_mv"] = None
+    return results
+
+
 def post(directory):
-    """Print the figures of a thresholds run."""
+    """Print the figures of a two-pass thresholds run."""
     results = measure_table(os.path.join(directory, "thresholds.dat"))
+    check_passes(os.path.join(directory, "thresholds_coarse.dat"), results)
     for name, result in results.items():
         if result["gain"] is not None:
             print(f"gain_{name} = {result['gain']:.4f}")

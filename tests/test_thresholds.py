@@ -5,7 +5,8 @@ import os
 import pytest
 
 from seavane import thresholds, timing
-from seavane.thresholds import MeasurementError, find_flip, staircase_levels_mv, summarize
+from seavane.thresholds import (MeasurementError, coarse_levels_mv, find_flip, fine_levels_mv,
+                                staircase_levels_mv, summarize)
 from seavane.waveform import WaveformError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -76,10 +77,10 @@ def test_summary_sigma_is_the_sample_deviation():
     assert figures["high"] == pytest.approx(2.5 + 3 * 1.2909944)
 
 
-def write_table(path, offsets_mv, gain=5.0, swap=None):
+def write_table(path, offsets_mv, gain=5.0, swap=None, levels_of=staircase_levels_mv):
     """A staircase record in wrdata's layout with known slice offsets."""
     period = thresholds.PERIOD
-    count = len(staircase_levels_mv(0.0))
+    count = len(levels_of(0.0))
     names = ["vdd", "phi3"] + [f"{kind}_{name}" for name in timing.SLICE_NAMES for kind in ("t", "vin", "od")]
     rows = []
     end = timing.decision_read(timing.START_CYCLES + count - 1, period) + 1e-9
@@ -93,7 +94,7 @@ def write_table(path, offsets_mv, gain=5.0, swap=None):
         phase = (time - timing.CLOCK_DELAY) % period
         row = [time, 1.2, 1.2 if 0.5 * period + 3.5e-9 <= phase < period else 0.0]
         for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
-            levels = staircase_levels_mv(nominal)
+            levels = levels_of(nominal)
             level = levels[cycle - first]
             threshold = nominal + offsets_mv[name]
             high = levels[decided - first] > threshold
@@ -117,9 +118,77 @@ def test_table_gives_each_slice_error_and_gain(tmp_path):
         assert results[name]["gain"] == pytest.approx(5.0)
 
 
+def write_two_passes(folder, offsets_mv, swap=None, fine_offsets_mv=None):
+    """Coarse and fine records of a two-pass run, the fine levels chosen as the bench chooses them.
+
+    fine_offsets_mv moves a slice's threshold in the fine pass and its window with it, as a
+    wrong window choice in the deck would.
+    """
+    write_table(folder / "thresholds_coarse.dat", offsets_mv, swap=swap, levels_of=coarse_levels_mv)
+    fine = dict(offsets_mv, **(fine_offsets_mv or {}))
+    windows = {}
+    for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
+        coarse = coarse_levels_mv(nominal)
+        decisions = decide(coarse, nominal + fine[name])
+        windows[nominal] = fine_levels_mv(coarse, decisions) if 1 in decisions else staircase_levels_mv(nominal)
+    write_table(folder / "thresholds.dat", fine, swap=swap, levels_of=lambda nominal: windows[nominal])
+
+
+def test_fine_levels_bracket_the_coarse_flip():
+    coarse = coarse_levels_mv(24.0)
+    assert coarse == pytest.approx([19.5, 21.0, 22.5, 24.0, 25.5, 27.0, 28.5])
+    fine = fine_levels_mv(coarse, decide(coarse, 25.3))
+    assert fine[0] == pytest.approx(23.75)
+    assert fine[-1] == pytest.approx(25.75)
+    assert len(fine) == 9
+    assert find_flip(fine, decide(fine, 25.3)) == pytest.approx(25.375)
+
+
+def test_fine_levels_follow_a_negative_offset():
+    coarse = coarse_levels_mv(-8.0)
+    fine = fine_levels_mv(coarse, decide(coarse, -8.0 - 2.6))
+    assert fine[0] == pytest.approx(-11.25)
+    assert find_flip(fine, decide(fine, -10.6)) - (-8.0) == pytest.approx(-2.625)
+
+
+def test_coarse_pass_that_never_flips_has_no_window():
+    coarse = coarse_levels_mv(0.0)
+    with pytest.raises(MeasurementError, match="never flips"):
+        fine_levels_mv(coarse, [0] * len(coarse))
+    with pytest.raises(MeasurementError, match="differ"):
+        fine_levels_mv(coarse, [0, 1])
+
+
+def test_two_passes_give_each_slice_error(tmp_path, capsys):
+    offsets = dict(zip(timing.SLICE_NAMES, [-1.1, 0.6, 0.0, 2.3, -0.4, 1.05, -3.2]))
+    write_two_passes(tmp_path, offsets)
+    thresholds.post(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "err_m3_mv = -1.1250" in printed
+    assert "err_z0_mv = 2.3750" in printed
+    assert "err_p3_mv = -3.1250" in printed
+
+
+def test_fine_flip_outside_its_bracket_gives_no_figure(tmp_path, capsys):
+    offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
+    write_two_passes(tmp_path, offsets, fine_offsets_mv={"m1": 2.0, "p1": -1.8})
+    thresholds.post(str(tmp_path))
+    captured = capsys.readouterr()
+    assert "err_m2_mv = 0.3750" in captured.out
+    assert "err_m1_mv" not in captured.out
+    assert "err_p1_mv" not in captured.out
+    assert "outside the coarse bracket" in captured.err
+
+
+def test_two_pass_post_needs_the_coarse_record(tmp_path):
+    write_table(tmp_path / "thresholds.dat", dict.fromkeys(timing.SLICE_NAMES, 0.0))
+    with pytest.raises(WaveformError, match="no such file"):
+        thresholds.post(str(tmp_path))
+
+
 def test_post_prints_no_error_for_a_swapped_slice(tmp_path, capsys):
     offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
-    write_table(tmp_path / "thresholds.dat", offsets, swap="p2")
+    write_two_passes(tmp_path, offsets, swap="p2")
     thresholds.post(str(tmp_path))
     printed = capsys.readouterr().out
     assert "err_p1_mv = 0.3750" in printed
@@ -144,7 +213,7 @@ def test_truncated_log_fails_clearly():
 
 def test_table_without_strobe_gives_no_figure(tmp_path, capsys):
     path = tmp_path / "thresholds.dat"
-    write_table(path, dict.fromkeys(timing.SLICE_NAMES, 0.0))
+    write_two_passes(tmp_path, dict.fromkeys(timing.SLICE_NAMES, 0.0))
     lines = path.read_text().splitlines()
     stripped = [" ".join(fields[:2] + fields[3:]) for fields in (line.split() for line in lines)]
     path.write_text("\n".join(stripped) + "\n")
