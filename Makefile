@@ -3,10 +3,11 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := build/venv
+PLOT_VENV := build/plotenv
 CONFIG := signoff/seavane.toml
 CORNER ?= tt
 
-.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings clean
+.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings record plots clean
 
 all: build
 
@@ -65,6 +66,21 @@ crossings: build
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
 	    --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Record a sign-off run's figures for the datasheet in doc/data:
+# make record FROM=build/signoff RUN="clean-clone CI of commit abc1234"
+record:
+	@test -n "$(FROM)" -a -n "$(RUN)" || { echo 'usage: make record FROM=SIGNOFF_OUT_DIR RUN="clean-clone CI of commit HASH"'; exit 1; }
+	$(PYTHON) -m seavane.record $(FROM) doc/data --run "$(RUN)"
+
+# Draw the datasheet's plots from doc/data, in an environment of their own with matplotlib.
+# A subset: make plots PLOTS="thresholds ramp"
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib==3.11.2
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python -m seavane.plots doc/data doc $(PLOTS)
 
 clean:
 	rm -rf build

@@ -109,6 +109,14 @@ bench at the crossing corners (doc/crossings.rst). The whole sign-off is
 `make signoff`, and `.ci/run` installs what it needs, builds, tests and signs
 off both configurations as CI does.
 
+The datasheet's figures and curves come from one sign-off run. `make record
+FROM=build/signoff RUN="clean-clone CI of commit HASH"` writes the run's
+figures to doc/data, and `make plots` draws doc/threshold_error.png,
+doc/ramp_transfer.png and doc/linearity.png from them with matplotlib, which it
+installs in build/plotenv. The linearity plot needs the model's
+build/linearity/linearity.csv and fails without it, so until the model is
+built you draw the other two with `make plots PLOTS="thresholds ramp"`.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -117,8 +125,8 @@ off both configurations as CI does.
 | layout/ | the layout script of the latch, the preamplifier and the +24 mV slice, and its picture |
 | rtl/ | the encoder |
 | benches/ | ngspice decks, their fixture and the generated staircases |
-| seavane/ | threshold measurement, ramp check and stimulus generator |
+| seavane/ | threshold measurement, ramp check, stimulus generator, and the datasheet's recorder and plots |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | tests of the Python code, their cases and the planted faults |
-| doc/ | design review, design notes, the attempts on a missed row, the crossings and the layout's picture |
+| doc/ | design review, design notes, the attempts on a missed row, the crossings, the layout's picture, and the datasheet's recorded figures (doc/data) and plots |
