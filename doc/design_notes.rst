@@ -241,6 +241,27 @@ Codes one sample late
    one code of error, and a slow ramp hid the extra cycle. The code is now
    decoded from the registered word, one cycle after the sample.
 
+Synthesis timed against a clock of zero
+   The flow reads the clock period for ABC from a line ``set clk_period`` or
+   from a number after ``-period``. An SDC that gave the period through a
+   variable of another name passed 0 ps to ABC without a warning. The SDC now
+   sets ``clk_period`` (``encoder_flow`` bench).
+
+Fifteen DRC items on a clean layout
+   The flow's KLayout DRC reported 15 items on the routed encoder, all of them
+   die-level density rules (Activ, GatPoly, Metal1 to Metal5 and TopMetal
+   density and fill). They hold for the finished chip and its fill, and a
+   95 um block fails them whatever it contains. The flow's metal fill
+   (USE_FILL) cleared the two TopMetal items and left the other 13, so it is
+   not used. The flow script counts every other item as a violation and prints
+   the density items apart as ``drc_density_items``.
+
+Removal of RST_N at the fast corner
+   RST_N is released at a CLKO edge. The flow repaired hold without the 5 %
+   derates, and sign-off timing with them left 0.09 ns on the removal check of
+   RST_N at the fast corner. The SDC now sets the derates too, so the flow adds
+   a hold buffer on RST_N and the slack is 0.32 ns.
+
 Channel
 -------
 
