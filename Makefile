@@ -7,7 +7,7 @@ PLOT_VENV := build/plotenv
 CONFIG := signoff/seavane.toml
 CORNER ?= tt
 
-.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings record plots clean
+.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings record datasheet plots clean
 
 all: build
 
@@ -72,6 +72,10 @@ crossings: build
 record:
 	@test -n "$(FROM)" -a -n "$(RUN)" || { echo 'usage: make record FROM=SIGNOFF_OUT_DIR RUN="clean-clone CI of commit HASH"'; exit 1; }
 	$(PYTHON) -m seavane.record $(FROM) doc/data --run "$(RUN)"
+
+# Write the datasheet's tables from doc/data
+datasheet:
+	$(PYTHON) -m seavane.datasheet doc/data doc/datasheet_rows.rst
 
 # Draw the datasheet's plots from doc/data, in an environment of their own with matplotlib.
 # A subset: make plots PLOTS="thresholds ramp"
