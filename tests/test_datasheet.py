@@ -83,6 +83,14 @@ def test_timing_rows_stand_apart_in_cycle_order(data, tmp_path):
     assert titles[2].startswith("Rows of the drawn +24 mV slice")
 
 
+def test_parts_cut_the_file_in_order(data, tmp_path):
+    lines = generated(data, tmp_path).splitlines()
+    parts = [line for line in lines if line.startswith(".. part: ")]
+    assert parts == [".. part: timing", ".. part: rows", ".. part: thresholds", ".. part: end"]
+    timing = lines[lines.index(".. part: timing"):lines.index(".. part: rows")]
+    assert sum(line.startswith(".. list-table::") for line in timing) == 1
+
+
 def test_threshold_lines(data, tmp_path):
     title, body = tables(generated(data, tmp_path))[-1]
     assert title == ("Threshold error by slice and corner (schematic, drawn blocks extracted), "
