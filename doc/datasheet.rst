@@ -1,0 +1,453 @@
+Seavane datasheet
+=================
+
+Seavane is a 3-bit windowed flash error ADC for the digital control loop of a
+multiphase buck converter. It converts VIN = VINP - VINN, the sensed output
+less the loop reference, at 50 MS/s with an 8 mV LSB, and tells the loop
+whether the error lies inside a window of +/-28 mV or at or beyond its edge.
+It is built on the sg13_lv devices of IHP SG13G2 and runs from one supply of
+1.08 to 1.32 V over -40 to 125 C.
+
+Seven fully differential slices compare VIN with thresholds at -24, -16, -8,
+0, +8, +16 and +24 mV. Each threshold is set by a capacitor ratio, k/8 of the
+64 mV span between REFP and REFN for k = -3 to +3, so it needs no trim and
+scales with the reference span. Every slice samples on the bottom plates of
+its capacitors and stores its preamplifier's offset on the top plates, so
+the switches' signal-dependent charge finds no path to the comparison. A
+SystemVerilog encoder turns the slices' thermometer word into a 3-bit code
+with window flags.
+
+Block diagram
+-------------
+
+::
+
+   CLK ──► clkgen ──► PHI1, PHI1S, PHI1D, PHI2, PHI2D, PHI3 (and complements), CLKO
+              └─────► boost ──► G1P, G1N (PHI1D, bootstrapped on VINP, VINN)
+                                G2P, G2N (PHI2D, bootstrapped on REFP, REFN)
+   IBIAS ► bias ────► VBN (tail bias, shared)
+
+   VINP/VINN/REFP/REFN ─► capdac_k ─► preamp ─► latch ─► T[k+3]     slice_k, k = -3..+3
+                          32 MIM,     offset     PHI3,
+                          8 NMOS      storage    SR hold
+   T[6:0], CLKO, RST_N ──► seavane_enc (SystemVerilog) ──► CODE[2:0], OVER, UNDER
+
+Each side of a slice holds 16 MIM units of 50 fF. Group A has 8 + k units and
+group B 8 - k, so both sides carry 800 fF. In the sampling half both groups
+sit on VINP (VINN on the other side). In the comparison half group A goes to
+REFP and group B to REFN (swapped on the other side), and the preamplifier
+sees VIN less k times 8 mV, scaled by the top plate's attenuation alpha. The
+latch then decides the sign and holds it as T[k+3], which is 1 when VIN lies
+above the threshold. The switches are NMOS on bootstrapped gate lines, one
+line for each pin, and each group's switches are sized with its units, so
+every bottom plate settles with one time constant.
+
+The channel is spice/seavane.sp (subcircuit ``seavane``), whose slices are in
+spice/slice.sp. The encoder is rtl/seavane_enc.sv.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 26 48
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - One supply for the channel and the encoder.
+   * - CLK
+     - input
+     - CMOS, 50 MS/s, 50 % duty
+     - High is the sampling half. The pin is one inverter of the phase
+       generator. The benches drive it through 50 Ohm with 100 ps edges and
+       20 fF of pin and wire.
+   * - VINP, VINN
+     - input
+     - common mode 0.45 to 0.75 V, VIN within +/-34 mV
+     - Source of 100 Ohm or less. Each pin switches the 5.6 pF of seven
+       slices' bottom plates every cycle.
+   * - REFP, REFN
+     - input
+     - 0.632 V and 0.568 V
+     - Source of 50 Ohm or less. Each pin switches 5.6 pF every cycle.
+   * - IBIAS
+     - input
+     - 10 uA sunk
+     - From the chip's bias block. The benches feed it from a 10 uA source
+       with 1 MOhm in parallel.
+   * - RST_N
+     - input
+     - CMOS, active low
+     - Encoder reset. It is asserted asynchronously and must be released
+       within 2 ns after a rising edge of CLKO.
+   * - CLKO
+     - output
+     - CMOS
+     - Encoder clock, the complement of PHI1 from a driver of its own. It
+       rises as PHI1 falls. Register CODE, OVER and UNDER on its next rising
+       edge.
+   * - CODE[2:0], OVER, UNDER
+     - output
+     - CMOS
+     - Registered on CLKO one cycle after the sample. The encoder is timed
+       with 20 fF on each output.
+   * - T[6:0]
+     - internal
+     - CMOS
+     - Thermometer word (T0 to T6 in the SPICE netlist), T0 from the
+       -24 mV slice to T6 from the +24 mV slice. Each bit holds a decision until the next one. The channel
+       loads each bit with an estimated 10 fF of wire.
+
+Operating conditions
+--------------------
+
+The rows in this document are judged over the conditions below. The four
+sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C) and ss_cold
+(1.08 V, -40 C), both with slow transistors and worst-case resistors,
+capacitors and bipolars, and ff_cold (1.32 V, -40 C) with fast transistors
+and best-case passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Notes
+   * - Supply VDD
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Input common mode (VINP + VINN)/2
+     - 0.45 to 0.75 V
+     - the thresholds move by at most 1 mV over it
+   * - Differential input VIN
+     - +/-34 mV
+     - codes 0 and 7 cover everything beyond +/-24 mV
+   * - REFP, REFN
+     - 0.632 V and 0.568 V
+     - a span of 64 mV about 0.600 V, which sets the 8 mV LSB
+   * - IBIAS
+     - 10 uA
+     - sunk by the pin
+   * - Clock
+     - 50 MS/s, 50 % duty
+     - 100 MS/s is a stretch goal and is not met
+   * - Source impedance
+     - 100 Ohm or less on VINP and VINN, 50 Ohm or less on REFP and REFN
+     -
+
+No block is self-biased, so the channel needs no start-up circuit. The
+bootstrap capacitors charge in the first two cycles after the clock starts.
+Discard the codes of the first three cycles, as every bench does.
+
+Timing at 50 MS/s
+-----------------
+
+The cycle is 20 ns. CLK high is the sampling half and CLK low the comparison
+half. The phase generator makes every phase from CLK in this order:
+
+#. PHI1 rises once the reference lines (PHI2D) and PHI3 are low. The
+   preamplifier sits in unity feedback and stores its offset on the top
+   plates. PHI1S, a short pulse at the start of PHI1, ties the two top plates
+   together to clear the last sample. It lasts about 3 ns at tt (27 kOhm and
+   100 fF in the clkgen schematic).
+#. PHI1D raises the input lines G1P and G1N, which connect every bottom
+   plate to VINP or VINN.
+#. CLK falls. PHI1 falls 0.5 to 0.9 ns later (design notes, Preamplifier),
+   and that edge is the sampling instant. The input lines fall after PHI1
+   (row phi1_first), so their charge finds no path to the top plates. CLKO
+   rises as PHI1 falls.
+#. After a gap (row no_overlap), PHI2D raises the reference lines G2P and
+   G2N, and the preamplifier amplifies the difference between VIN and the
+   slice's threshold.
+#. PHI3 rises about 4 ns after the reference lines at tt (42 kOhm and
+   100 fF in the clkgen schematic, design notes, Channel), once the
+   overdrive has settled, and strobes the latch. The latch decides within row latch_delay and its SR
+   stage holds T.
+#. CLK rises and ends PHI2D and PHI3. The latch's dynamic stage resets while
+   its SR stage keeps T until the next decision.
+#. In the next cycle CLKO rises again as PHI1 falls and the encoder registers
+   T. CODE, OVER and UNDER change after the encoder's clock-to-output delay,
+   one cycle after their sample.
+
+T of a sample is therefore valid from its decision until the next decision,
+about one cycle later, and CLKO rises near the middle of that interval. Row
+latch_window gives the time from PHI3 rising to CLKO rising. The encoder's
+constraints assume that T is valid 0.5 ns before CLKO rises (3.5 ns from
+PHI3 to CLKO less the 3 ns decision) and holds for 3 ns after it, because
+PHI3 to CLKO is at most 16.6 ns over the corners and the next PHI3 rises
+3.4 ns or more after CLKO. They also assume that the control loop registers
+CODE, OVER and UNDER on the next rising edge of CLKO and keeps half the
+period for its own logic, so the codes settle within 10 ns of CLKO.
+
+The table gives the phase generator's rows in the order of the cycle, each at
+its worst corner, from the clkgen, switches and latch benches.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part: timing
+   :end-before: .. part: rows
+
+Encoder
+-------
+
+On each rising edge of CLKO the encoder registers T[6:0]. It then replaces
+each bit by the majority of the bit and its two neighbours, with a 1 below T0
+and a 0 above T6, so a single bubble in the word (one slice that disagrees
+with both neighbours) is removed. The ones of the corrected word are counted
+into CODE. OVER is asserted exactly with code 7 and UNDER exactly with code
+0. Codes 0 and 7 stand for -28 and +28 mV, the edges of the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 20 20
+
+   * - CODE
+     - VIN
+     - OVER
+     - UNDER
+   * - 0
+     - below -24 mV
+     - 0
+     - 1
+   * - 1
+     - -24 to -16 mV
+     - 0
+     - 0
+   * - 2
+     - -16 to -8 mV
+     - 0
+     - 0
+   * - 3
+     - -8 to 0 mV
+     - 0
+     - 0
+   * - 4
+     - 0 to +8 mV
+     - 0
+     - 0
+   * - 5
+     - +8 to +16 mV
+     - 0
+     - 0
+   * - 6
+     - +16 to +24 mV
+     - 0
+     - 0
+   * - 7
+     - above +24 mV
+     - 1
+     - 0
+
+While RST_N is low the register holds the mid-scale word 0001111, so the
+encoder shows code 4 with both flags low. RST_N is asserted asynchronously.
+You must release it within 2 ns after a rising edge of CLKO, for example from
+a reset synchroniser on CLKO, because its recovery and removal are timed
+against that edge.
+
+The encoder is placed and routed by the stock OpenROAD flow of the
+ihp-sg13g2 platform (flow/encoder/flow.py) on a die of 95 by 95 um with a
+60 um core. The flow times the routed block at the slow and fast Liberty
+corners with 5 % derates against a 20 ns CLKO, repairs hold with the same
+derates, and adds a hold buffer on RST_N. Its power comes from the routed
+netlist and its parasitics, with CLKO at 50 MHz, each bit of T switching as
+it does in the ramp (one transition in 69 samples) and RST_N held high.
+
+The encoder's rows were measured after the recorded run, each by its own
+``signoff sim`` of signoff/seavane.toml on the project's tree, and every one
+is met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 18 30
+
+   * - Row
+     - Figure
+     - Result
+     - Run
+   * - ``enc_bench``
+     - failed checks of the self-checking testbench
+     - 0
+     - ``signoff sim signoff/seavane.toml encoder_bench``
+   * - ``enc_reset``
+     - unknown outputs after reset, in Icarus
+     - 0
+     - ``signoff sim signoff/seavane.toml encoder_reset``
+   * - ``enc_routed``
+     - routing and DRC violations
+     - 0
+     - ``signoff sim signoff/seavane.toml encoder_flow --corner tt``
+   * - ``enc_setup_slow``, ``enc_hold_slow``
+     - setup and hold slack, slow corner, 5 % derate
+     - 0.393 ns and 0.771 ns
+     - the same encoder_flow run
+   * - ``enc_setup_fast``, ``enc_hold_fast``
+     - setup and hold slack, fast corner, 5 % derate
+     - 0.461 ns and 0.321 ns
+     - the same encoder_flow run
+   * - no row
+     - power at the ramp's activity
+     - 22.5 uW slow, 34.4 uW fast
+     - the same encoder_flow run
+
+The encoder_flow bench's --corner option selects no analog corner, because
+the flow sets its own slow and fast corners. The setup slack is small against
+the 20 ns period because the thermometer word arrives only 0.5 ns before
+CLKO. The channel's power row power_tt leaves the encoder out, since the
+encoder runs in Icarus in the ramp bench, and the encoder adds at most
+34.4 uW to it.
+
+The flow's KLayout DRC reports 15 further items on the routed encoder, all of
+them die-level density rules: AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to
+M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d. The flow script sets
+them apart as drc_density_items and counts every other item as a violation.
+These rules hold for the finished chip with its fill, and a 95 um block fails
+them whatever it contains. The flow's own metal fill cleared the two TopMetal
+items and left the other 13, so it is not used. The chip's fill must meet
+these rules.
+
+Measured performance
+--------------------
+
+Every figure in the tables below comes from the clean-clone CI of commit
+b264f20, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
+pending) and SIGNOFF PASS for signoff/slice_p3.toml. ``make record`` wrote
+the run's figures to doc/data and ``make datasheet`` writes the tables from
+them, so a later run refreshes them with::
+
+   make record FROM=build/signoff RUN="clean-clone CI of commit HASH"
+   make datasheet
+
+Each figure is a transistor simulation in ngspice. None comes from the
+model. The drawn +24 mV slice runs extracted whole in every bench that
+contains it (thresholds, cm, noise, memory, ramp and ramp100), and every
+slice's latch runs extracted. The other six slices' preamplifiers and arrays,
+the phase generator, the bootstrapped lines and the bias run as schematics
+with estimated wire loads. The Netlist column carries the sign-off tool's
+label: "schematic, drawn blocks extracted" is a bench that runs at least one
+block from its schematic, "drawn cell extracted" is the latch alone in its
+own bench, and "extracted layout" is the drawn slice alone. The clkgen and
+switches benches contain no drawn block. The preamp and stability benches
+run the preamplifier's schematic, because the six undrawn slices use it, with
+the latch extracted.
+
+A row holds at every corner unless its corner list is shorter, and the Worst
+column gives its figure at the corner with the least margin. Stretch rows
+gate nothing. The recorded run predates the encoder's benches, so the
+encoder's rows read not measured in it. Their figures are given under
+Encoder. model_agree is not measured because the model is not built.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part: rows
+   :end-before: .. part: thresholds
+
+The threshold rows judge mean plus and minus 3 sigma over 20 fixed-seed
+mismatch samples, each threshold found on a 0.25 mV staircase. The table gives
+each slice at each corner.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part: thresholds
+   :end-before: .. part: end
+
+.. figure:: threshold_error.png
+   :width: 100%
+
+   Threshold error of the seven slices at the four corners: the mean of 20
+   mismatch samples (dot) and mean plus and minus 3 sigma (bar) against the
+   +/-4 mV limit. Clean-clone CI of commit b264f20, transistors, schematic
+   with the drawn +24 mV slice and the latches extracted.
+
+.. figure:: ramp_transfer.png
+   :width: 100%
+
+   Code and flags of the whole channel with the encoder acting, for a ramp of
+   1 mV a sample over +/-34 mV at 50 MS/s and tt, against the ideal
+   quantiser. At +8 mV, exactly on a threshold, the channel gives code 5
+   where the ideal gives 4. Clean-clone CI of commit b264f20, transistors,
+   schematic with the drawn +24 mV slice and the latches extracted.
+
+The drawn slice
+---------------
+
+The +24 mV slice, with its arrays, switches, preamplifier and latch, is drawn
+by layout/slice.py and passes DRC and LVS in signoff/slice_p3.toml. Each
+side's 16 units form a 4 by 4 core inside a ring of dummy units, with group
+B placed about the core's centre, and the two halves of the slice are mirror
+images, so either top plate sees the same wiring. The
+extraction finds no coupling from either top plate to a bootstrapped line or
+to PHI3 (design notes, Drawn slice).
+
+.. figure:: slice_p3.png
+   :width: 60%
+
+   Layout of the drawn +24 mV slice: the latch at the top, the preamplifier
+   with its rppd loads below it, the two arrays of MIM units with their
+   dummies, and the NMOS switches at the bottom beside the bus of pins and
+   bootstrapped lines. Drawn by layout/slice.py and pictured by
+   layout/plot.py.
+
+Known misses
+------------
+
+The rows below are not met and stand in signoff/pending, unless marked as a
+stretch. Figures are from the clean-clone CI of commit b264f20 unless another
+run is named.
+
+memory
+   The threshold memory of a +/-34 mV sample before the input reads 507 uV at
+   ss_hot and 135 uV at ss_cold against 100 uV (83 uV at tt, 39 uV at
+   ff_cold). The phi1 loop, with a time constant of about 2.4 ns at ss_hot,
+   still carries part of the last sample when PHI1 falls. A PHI1S long enough
+   to clear it (61 uV) left too little time to store the preamplifier's
+   offset and broke the threshold rows at ss_hot and ss_cold. Nine attempts
+   are recorded in "Memory of the last sample at ss_hot".
+
+switch_tau
+   The bottom plates settle with a time constant of 0.59 to 0.78 ns against
+   0.5 ns (switches bench, schematic). The 100 Ohm source alone with the
+   pin's 5.6 pF gives 0.56 ns, so the limit cannot hold with the port
+   included. What the row guards is met: a 68 mV input step leaves under
+   0.01 uV on the bottom plates when PHI1 falls (switch_settle).
+
+alpha_gain_hot_low
+   alpha times gain is 3.62 against 5 with fast transistors at 125 C and
+   1.08 V (preamp bench, schematic preamplifier). This crossing of the
+   specification's ranges lies outside the four corners and was found by
+   ``make crossings`` (Crossing corners). The preamplifier's gain falls with
+   the best-case loads where the pair runs hot. It is not mended.
+
+model_agree
+   The agreement of the model with the transistors is not measured, because
+   the model is not built.
+
+ramp_100 (stretch)
+   At 100 MS/s seven codes are never produced at tt, ss_hot and ss_cold, and
+   none is missing at ff_cold. The comparison half of 5 ns is shorter than
+   the phase delays that 50 MS/s needs.
+
+Two more crossings miss a row's limit without being rows, because the
+passives' corner is not a row parameter. Both come from ``make crossings``
+with slow transistors, best-case passives, 125 C and 1.08 V, on the
+schematic. The memory reads 316 uV against 100 uV, measured with an earlier
+and longer PHI1S and not run again on the final circuit. alpha times gain
+reads 4.84 against 5. Neither is mended.
+
+The alpha and overdrive_settled rows judge the preamplifier's schematic. The
+extracted preamplifier in its own bench (``signoff sim``, with the 40 um
+latch pair of that time) gave alpha 0.841 at ff_cold and 87 percent settled
+at ss_hot, below the 0.85 and 90 percent that the budget assumes.
+
+Note also two stresses that the rows do not judge (design notes, Phase
+generator and bootstrapped lines). At turn-off the bottom plate of each
+bootstrap capacitor falls to -0.26 V (-0.34 V at ss_cold) for about 0.2 ns
+and forward-biases the n+ regions on that node into the substrate. With the
+pins at 0.767 V, 72 device pairs see more than 1.6 V from gate to bulk or
+across a junction, at most 1.98 V at ff_cold, outside the pairs that the
+kit's 1.6 V list covers.
