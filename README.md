@@ -51,7 +51,7 @@ narrower pair mends (design notes, Latch).
 | Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | CI of b264f20 | met |
 | Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of b264f20 | met |
 | Ramp at 100 MS/s, codes never produced (stretch) | 0 | 7 | tt, ss_hot, ss_cold (0 at ff_cold) | extracted | CI of b264f20 | stretch missed |
-| Power at 50 MS/s, without the encoder's logic | 1.1 mW | 0.909 mW | tt | extracted | CI of b264f20 | met |
+| Power at 50 MS/s, without the encoder's logic | 1.1 mW | 0.909 mW (encoder: 22.5 to 34.4 uW) | tt (encoder: slow and fast Liberty corners) | extracted (encoder: routed) | CI of b264f20 (encoder: `signoff sim signoff/seavane.toml encoder_flow --corner tt`) | met |
 | Phase margin of the phi1 loop, differential and common mode | 60 deg | 88.4 and 114 deg | ss_cold | preamp schematic | CI of b264f20 | met |
 | Memory of a +/-34 mV sample at VIN | 100 uV | 507 uV | ss_hot (135 ss_cold, 83 tt, 39 ff_cold) | extracted | CI of b264f20 | missed |
 | Latch offset, sigma over 20 samples | 2.5 mV | 1.39 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of b264f20 | met |
@@ -64,8 +64,11 @@ with the 40 um latch pair, gives alpha 0.841 at ff_cold and 87 percent
 settling 3.5 ns after the reference lines at ss_hot, below the 0.85 and 90
 percent that the budget assumed. The rows alpha and
 overdrive_settled judge its schematic, because the six undrawn slices use it.
-The model, the encoder's bench, reset test and flow, and the datasheet are not
-built yet, so their rows are open.
+The encoder's bench, reset test and flow are built and met, each in its own
+`signoff sim` run after that CI, whose figures read not measured for them.
+The datasheet gives their figures, and the encoder's power in the table
+above comes from the flow's run, at the ramp's activity. The model and the
+datasheet's error budget are not built yet, so the model's row is open.
 
 ## Ports
 
