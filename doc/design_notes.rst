@@ -313,6 +313,21 @@ A thresholds run took 3.8 minutes on one core
    side by side, a thresholds run at ss_cold takes 225 to 235 s, still over the
    2-minute aim.
 
+Thresholds found in two passes
+   With the drawn slice and latch extracted, a thresholds run took 333 s on
+   average in the CI of b264f20, and the 80 runs made 26,637 core-seconds of
+   that CI's 40,074. The bench now runs 22 cycles in place of 40. A coarse
+   staircase of 1.5 mV steps over +/-4.5 mV brackets each slice's flip, the
+   control section moves each slice's PWL to nine 0.25 mV steps from 0.25 mV
+   below that bracket to 0.25 mV above it (alterparam and reset keep the
+   mismatch sample), and the fine pass resolves the flip. The post checks
+   each fine flip against its coarse bracket and gives no figure where they
+   disagree. At tt (nominal) every slice's error was the same as with the
+   single staircase, in 183 s against 319 s with three runs side by side. On
+   samples 1 to 4 at ff_cold 27 of 28 flips were the same as in the CI of
+   b264f20 and one (+8 mV slice, sample 3) moved by one step, from +0.375 to
+   +0.125 mV.
+
 Drawn slice
 -----------
 
@@ -434,3 +449,17 @@ thresholds runs, neither measured in a whole run. The clean-clone CI of
 commit e44e70d, with both, took 5,214 s from start to end, 4,971 s of them
 in the channel's spec stage, and that of commit b264f20 took 5,319 s. The layout fault
 is aimed at LVS, which takes seconds.
+
+Two ways to make the channel's runs cheaper were measured and not taken.
+Merging the extracted fingers of each device into one device of ng fingers
+(latch from 46 to 23 devices, slice from 100 to 48) cut a nominal thresholds
+run at tt from 183 to 140 s, but the kit's PSP model gives a device of ten
+fingers 9 percent less gate capacitance (75.9 against 83.1 fF for 10 x 2 um
+at L = 0.5 um, 0.55 V) than ten separate fingers, and the +24 mV slice's
+threshold moved by one step. The lighter load would flatter the overdrive's
+settling, so the extraction stays finger by finger. The ramp benches take
+about twice a thresholds run's time a cycle, because any XSPICE event
+instance doubles the timepoints of a channel transient: 300 ns at tt gave
+6,342 rows with the encoder, 6,342 with only an adc_bridge on RST_N, and
+3,194 with no bridge. The encoder stays in d_cosim, because the ramp rows
+are the channel with its encoder acting.
