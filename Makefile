@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIG := signoff/seavane.toml
 CORNER ?= tt
 
-.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings clean
+.PHONY: all build stimulus rtl layout test ramp bench signoff pending timing crossings linearity clean
 
 all: build
 
@@ -65,6 +65,20 @@ crossings: build
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
 	    --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# The model bench at each corner, then DNL and INL of long records through the model.
+# make -j3 linearity runs three corners side by side.
+LINEARITY_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_SOURCES := seavane/model.py seavane/thresholds.py seavane/stimulus.py benches/model_slices.sp \
+	benches/thresholds.sp benches/noise.sp benches/fixture.inc benches/staircase.inc layout/slice.py \
+	$(wildcard spice/*.sp) $(CONFIG)
+
+linearity: build $(LINEARITY_CORNERS:%=build/linearity/%.model)
+	$(PYTHON) -m seavane.linearity build/linearity $(LINEARITY_CORNERS)
+
+build/linearity/%.model: $(MODEL_SOURCES) | build
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/linearity/$*
+	touch $@
 
 clean:
 	rm -rf build
