@@ -397,12 +397,16 @@ makes, and are estimates.
      - 20
      - about 570
      - single runs
+   * - model, and its planted fault
+     - 8
+     - about 1,800
+     - 224 to 231 s a corner (doc/model.rst)
    * - total
      - 
-     - about 45,700
+     - about 47,500
      - 
 
-On eight cores that is about 95 minutes if every core stays busy, which is
+On eight cores that is about 99 minutes if every core stays busy, which is
 over the 60 minutes aimed at and inside the 120-minute limit. The thresholds
 runs hold 70 percent of it. Each run takes 1.8 times as long as with
 schematics, because the extracted slice and latch split every finger into a

@@ -31,9 +31,10 @@ The +24 mV slice (array, switches, preamplifier and latch) is drawn by
 layout/slice.py and passes DRC and LVS. In the channel's benches that slice
 runs extracted whole and every slice's latch runs extracted; the other six
 preamplifiers, the arrays, the phase generator, the bootstrapped lines and the
-bias run as schematics. Every figure below comes from the clean-clone
-`.ci/run` of commit b264f20 ("CI of b264f20" in the run column), whose
-circuit later commits leave as it is. That CI took 88.6 minutes on 8 cores
+bias run as schematics. Every figure below but the model's comes from the
+clean-clone `.ci/run` of commit b264f20 ("CI of b264f20" in the run column),
+whose circuit later commits leave as it is. The model's rows come from the
+model bench runs that `make -j2 linearity` made with commit 8767808. That CI took 88.6 minutes on 8 cores
 and ended SIGNOFF OPEN for signoff/seavane.toml (every failed row on the
 pending list) and SIGNOFF PASS for signoff/slice_p3.toml.
 The CI of commit e44e70d, whose latch input pair was twice as wide (40 um a
@@ -58,14 +59,18 @@ narrower pair mends (design notes, Latch).
 | Largest VGS, VGD or VDS of any switch or driver | 1.6 V | 1.52 V | ff_cold | schematic | CI of b264f20 | met |
 | Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of b264f20 | met |
 | PHI3 high before the latch resets | 3.5 ns | 3.70 ns | ss_cold | schematic | CI of b264f20 | met |
+| Model against transistors, mean threshold error of each slice | 1 mV | 0.262 mV (+8 mV slice) | ss_hot (tt 0.135, ss_cold 0.167, ff_cold 0.235 mV) | model; its staircase with slice p3 and latches extracted | make linearity, 8767808 | met |
+| Latch offset sigma at VIN, worst slice | 0.5 mV | 0.369 mV | ss_hot | model, from the extracted latch | make linearity, 8767808 | met |
 
 The extracted preamplifier, run in its own bench (`signoff sim`, work tree)
 with the 40 um latch pair, gives alpha 0.841 at ff_cold and 87 percent
 settling 3.5 ns after the reference lines at ss_hot, below the 0.85 and 90
 percent that the budget assumed. The rows alpha and
 overdrive_settled judge its schematic, because the six undrawn slices use it.
-The model, the encoder's bench, reset test and flow, and the datasheet are not
-built yet, so their rows are open.
+The encoder's bench, reset test and flow, and the datasheet are not built
+yet, so their rows are open. doc/model.rst describes the threshold model, its
+agreement with the transistors and the DNL and INL that it predicts over long
+records.
 
 ## Ports
 
@@ -105,7 +110,10 @@ Run the tests:
 Any bench runs alone at one corner with `make bench BENCH=thresholds
 CORNER=ss_cold`. `make layout` draws the latch, the preamplifier and the
 +24 mV slice into build/gds, and `make crossings` runs each block's shortest
-bench at the crossing corners (doc/crossings.rst). The whole sign-off is
+bench at the crossing corners (doc/crossings.rst). `make -j2 linearity` runs
+the model bench at the four corners and writes the DNL and INL of long ramp
+and sine records through the model to build/linearity (doc/model.rst). The
+whole sign-off is
 `make signoff`, and `.ci/run` installs what it needs, builds, tests and signs
 off both configurations as CI does.
 
@@ -117,8 +125,8 @@ off both configurations as CI does.
 | layout/ | the layout script of the latch, the preamplifier and the +24 mV slice, and its picture |
 | rtl/ | the encoder |
 | benches/ | ngspice decks, their fixture and the generated staircases |
-| seavane/ | threshold measurement, ramp check and stimulus generator |
+| seavane/ | threshold measurement, ramp check, stimulus generator, threshold model and its DNL and INL |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | tests of the Python code, their cases and the planted faults |
-| doc/ | design review, design notes, the attempts on a missed row, the crossings and the layout's picture |
+| doc/ | design review, design notes, the threshold model, the attempts on a missed row, the crossings and the layout's picture |
