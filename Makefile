@@ -71,7 +71,7 @@ crossings: build
 # make -j3 linearity runs three corners side by side.
 LINEARITY_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_SOURCES := seavane/model.py seavane/thresholds.py seavane/stimulus.py benches/model_slices.sp \
-	benches/thresholds.sp benches/noise.sp benches/fixture.inc benches/staircase.inc layout/slice.py \
+	benches/model_staircase.sp benches/stimulus/model_staircase.inc benches/noise.sp benches/fixture.inc benches/staircase.inc layout/slice.py \
 	$(wildcard spice/*.sp) $(CONFIG)
 
 linearity: build $(LINEARITY_CORNERS:%=build/linearity/%.model)

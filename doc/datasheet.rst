@@ -354,7 +354,7 @@ each slice at each corner.
 
 .. include:: datasheet_rows.rst
    :start-after: .. part: thresholds
-   :end-before: .. part: end
+   :end-before: .. part: budget
 
 .. figure:: threshold_error.png
    :width: 100%

@@ -10,10 +10,12 @@ import subprocess
 import sys
 
 from seavane import stimulus, timing
-from seavane.thresholds import PERIOD, STAIRCASE_STEP_MV, MeasurementError, measure_table, strobe_time
+from seavane.thresholds import (MODEL_SPAN_MV, PERIOD, STAIRCASE_STEP_MV, MeasurementError, measure_table,
+                                strobe_time)
 from seavane.waveform import WaveformError, read_table, sample
 
 LSB_MV = 8.0
+THRESHOLD_LIMIT_MV = 4.0
 REFERENCE_SPAN_MV = 64.0
 UNITS_PER_SIDE = 16
 SLICES = dict(zip(timing.SLICE_NAMES, range(-3, 4)))
@@ -38,9 +40,6 @@ SWITCH_PLANT_MV = 10.0
 LATCH_PLANTS_MV = {"nominal": 0.0, "input": 2.0, "nmos": 5.0, "pmos": 5.0}
 LATCH_RANGE_MV = 6.0
 LATCH_STEPS = 8
-
-# Staircase of the seven slices, the transistor side of the comparison
-MODEL_SPAN_MV = 1.5
 
 
 class ModelError(Exception):
@@ -187,6 +186,30 @@ def staircase_error_mv(parameters, name):
     """Mean error that the staircase finds, whose previous sample lies one step below."""
     return mean_error_mv(parameters, name, previous_mv=nominal_mv(name) + mean_error_mv(parameters, name)
                          - STAIRCASE_STEP_MV)
+
+
+def budget_terms(parameters, name):
+    """Error budget of a slice: systematic, memory and random terms, summed against the limit.
+
+    The memory term is the residue of a previous sample at the far end of the
+    +/-34 mV input range. Noise is added to the mismatch sigma in quadrature.
+    """
+    previous = -MEMORY_MV if SLICES[name] >= 0 else MEMORY_MV
+    terms = {
+        "injection": parameters.injection_mv,
+        "compression": compression_mv(parameters, name),
+        "kickback": kickback_mv(parameters, name),
+        "memory": memory_mv(parameters, name, previous),
+        "latch_sigma": latch_term_mv(parameters, name),
+        "preamp_sigma": preamp_term_mv(parameters),
+        "capacitor_sigma": capacitor_term_mv(parameters, name),
+        "noise": noise_mv(parameters),
+    }
+    terms["systematic"] = terms["injection"] + terms["compression"] + terms["kickback"]
+    terms["random_sigma"] = math.sqrt(sigma_mv(parameters, name) ** 2 + terms["noise"] ** 2)
+    terms["bound"] = abs(terms["systematic"]) + abs(terms["memory"]) + 3.0 * terms["random_sigma"]
+    terms["margin"] = THRESHOLD_LIMIT_MV - terms["bound"]
+    return terms
 
 
 def worst_bound_mv(parameters):
@@ -496,28 +519,19 @@ def echoed_figures(text, names):
     return found
 
 
-def bench():
-    """Fit the model from the block benches, then compare it with the seven slices' staircase."""
-    for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
-        if not os.environ.get(variable):
-            raise ModelError(f"{variable} is not set")
-    directory = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    root = os.getcwd()
+def fit(directory, header, netlist, root, runner):
+    """Parameters of the model at one corner, from the slice, latch and noise benches."""
     with open(netlist) as handle:
         netlist_text = handle.read()
     subckts = read_subckts(netlist_text)
     if "latch" not in subckts:
         raise ModelError("the netlist has no latch")
-    runner = Runner(directory)
 
     # Write the shared includes
     with open(os.path.join(directory, "slices.spice"), "w") as handle:
         handle.write(local_slices(netlist_text, root))
     with open(os.path.join(directory, "model_slices.inc"), "w") as handle:
         handle.write(slices_include())
-    with open(os.path.join(directory, "model_staircase.inc"), "w") as handle:
-        handle.write(stimulus.thresholds_include(MODEL_SPAN_MV))
 
     # Fit the slice terms
     deck = compose_deck(os.path.join(root, "benches", "model_slices.sp"), header, netlist, root,
@@ -543,15 +557,39 @@ def bench():
     text = runner.run("noise", compose_deck(os.path.join(root, "benches", "noise.sp"), header, netlist, root,
                                             replacements))
     values["noise_uv"] = echoed_figures(text, ["vn_uv"])["vn_uv"]
-    parameters = Parameters(**values)
+    return Parameters(**values)
+
+
+def environment():
+    """Run folder, header, netlist and project root that signoff gives a command."""
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        if not os.environ.get(variable):
+            raise ModelError(f"{variable} is not set")
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd()
+
+
+def budget():
+    """Fit the model from the block benches and print its error budget."""
+    directory, header, netlist, root = environment()
+    runner = Runner(directory)
+    report(fit(directory, header, netlist, root, runner))
+    for name, seconds in runner.seconds.items():
+        print(f"{name}_core_s = {seconds:.1f}")
+    return 0
+
+
+def bench():
+    """Fit the model from the block benches, then compare it with the seven slices' staircase."""
+    directory, header, netlist, root = environment()
+    runner = Runner(directory)
+    parameters = fit(directory, header, netlist, root, runner)
 
     # Predict every slice before the staircase runs
     model_errors = {name: staircase_error_mv(parameters, name) for name in SLICES}
 
     # Run the transistor side
-    deck = compose_deck(os.path.join(root, "benches", "thresholds.sp"), header, netlist, root,
-                        [("$ROOT/spice/slice.sp", "slices.spice"),
-                         ("$ROOT/benches/stimulus/thresholds.inc", "model_staircase.inc")])
+    deck = compose_deck(os.path.join(root, "benches", "model_staircase.sp"), header, netlist, root,
+                        [("$ROOT/spice/slice.sp", "slices.spice")])
     runner.run("staircase", deck)
     measured = measure_table(os.path.join(directory, "thresholds.dat"))
     transistor_errors = {name: result["error_mv"] for name, result in measured.items()}
@@ -578,6 +616,9 @@ def report(parameters, model_errors=None, transistor_errors=None):
         if model_errors is not None:
             print(f"model_err_{name}_mv = {model_errors[name]:.4f}")
             print(f"transistor_err_{name}_mv = {transistor_errors[name]:.4f}")
+    for name in SLICES:
+        for term, value in budget_terms(parameters, name).items():
+            print(f"budget_{name}_{term}_mv = {value:.4f}")
     latch_worst = max(SLICES, key=lambda name: latch_term_mv(parameters, name))
     print(f"model: largest latch term on slice {latch_worst}")
     print(f"latch_term_mv = {latch_term_mv(parameters, latch_worst):.4f}")
@@ -609,6 +650,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="seavane.model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="fit the model at one corner and compare it with the staircase (in SIGNOFF_DIR)")
+    commands.add_parser("budget", help="fit the model at one corner and print its error budget (in SIGNOFF_DIR)")
     show = commands.add_parser("show", help="the model's terms from a model bench's output")
     show.add_argument("log")
     arguments = parser.parse_args(argv)
@@ -616,6 +658,8 @@ def main(argv=None):
     try:
         if arguments.command == "bench":
             return bench()
+        if arguments.command == "budget":
+            return budget()
         report(Parameters.from_figures(read_figures(arguments.log)))
     except (ModelError, MeasurementError, WaveformError) as problem:
         print(f"seavane.model: {problem}", file=sys.stderr)

@@ -113,10 +113,64 @@ def log_lines(path):
     return [(number, line.strip()) for number, line in enumerate(lines, start=1) if line.strip()]
 
 
-def read_figures(path):
-    """The 'name = number' lines of a post log, and nothing else."""
+MODEL_BENCH = "model"
+BUDGET_BENCH = "model_budget"
+BUDGET_TERMS = ["injection", "compression", "kickback", "systematic", "memory", "latch_sigma", "preamp_sigma",
+                "capacitor_sigma", "noise", "random_sigma", "bound", "margin"]
+SLICE_NAMES = ["m3", "m2", "m1", "z0", "p1", "p2", "p3"]
+
+
+def read_command_figures(path):
+    """The 'name = number' lines of a command bench's log; its 'bench: ...' progress lines are skipped."""
+    return read_figures(path, skip=re.compile(r"^\w+: "))
+
+
+def command_log(folder, bench, corner):
+    return os.path.join(folder, "spec", bench, corner, "command.log")
+
+
+def record_budget(folder, corners):
+    """Each slice's error budget at each corner, from the model_budget bench."""
+    records = []
+    for corner in corners:
+        figures = read_command_figures(command_log(folder, BUDGET_BENCH, corner))
+        for name, threshold in zip(SLICE_NAMES, range(-24, 25, 8)):
+            record = {"corner": corner, "slice": name, "threshold_mv": threshold}
+            for term in BUDGET_TERMS:
+                key = f"budget_{name}_{term}_mv"
+                if key not in figures:
+                    raise RecordError(f"{command_log(folder, BUDGET_BENCH, corner)}: no figure {key}")
+                record[f"{term}_mv"] = f"{figures[key]:.4f}"
+            records.append(record)
+        print(f"  budget at {corner}: worst bound {max(float(r['bound_mv']) for r in records[-7:]):.3f} mV")
+    return records
+
+
+def record_model(folder, corners):
+    """Model and transistor mean error of each slice at each corner, from the model bench."""
+    records = []
+    for corner in corners:
+        path = command_log(folder, MODEL_BENCH, corner)
+        figures = read_command_figures(path)
+        for name, threshold in zip(SLICE_NAMES, range(-24, 25, 8)):
+            keys = [f"model_err_{name}_mv", f"transistor_err_{name}_mv"]
+            for key in keys + ["agree_mv"]:
+                if key not in figures:
+                    raise RecordError(f"{path}: no figure {key}")
+            records.append({"corner": corner, "slice": name, "threshold_mv": threshold,
+                            "model_mv": f"{figures[keys[0]]:.4f}", "transistors_mv": f"{figures[keys[1]]:.4f}",
+                            "difference_mv": f"{figures[keys[0]] - figures[keys[1]]:+.4f}",
+                            "agree_mv": f"{figures['agree_mv']:.4f}"})
+        print(f"  model at {corner}: agreement {figures['agree_mv']:.3f} mV")
+    return records
+
+
+def read_figures(path, skip=None):
+    """The 'name = number' lines of a post log, and nothing else but the lines that skip matches."""
     figures = {}
     for number, text in log_lines(path):
+        if skip is not None and skip.match(text):
+            continue
         match = FIGURE_LINE.match(text)
         try:
             value = float(match.group(2)) if match else None
@@ -353,6 +407,8 @@ def record(source, destination, run, command, root="."):
     folder, rows, values, corners = channel
     thresholds = record_thresholds(folder, rows, values, corners)
     ramp_samples = record_ramp(folder, values)
+    budget = record_budget(folder, corners)
+    agreement = record_model(folder, corners)
 
     os.makedirs(destination, exist_ok=True)
     write(os.path.join(destination, "thresholds.csv"), header, thresholds,
@@ -360,6 +416,10 @@ def record(source, destination, run, command, root="."):
            "nominal_mv", "netlist"])
     write(os.path.join(destination, f"ramp_{RAMP_CORNER}.csv"), header, ramp_samples,
           ["sample", "level_mv", "code", "over", "under", "ideal", "netlist"])
+    write(os.path.join(destination, "budget.csv"), header, budget,
+          ["corner", "slice", "threshold_mv"] + [f"{term}_mv" for term in BUDGET_TERMS])
+    write(os.path.join(destination, "model.csv"), header, agreement,
+          ["corner", "slice", "threshold_mv", "model_mv", "transistors_mv", "difference_mv", "agree_mv"])
     write(os.path.join(destination, "rows.csv"), header, rows_out,
           ["configuration", "row", "about", "value", "unit", "corners", "where", "min", "max",
            "stretch", "netlist", "status"])

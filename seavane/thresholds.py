@@ -11,6 +11,7 @@ from seavane.waveform import WaveformError, read_table, run_directory, sample
 
 STAIRCASE_SPAN_MV = 4.5
 CM_SPAN_MV = 2.5
+MODEL_SPAN_MV = 1.5
 STAIRCASE_STEP_MV = 0.25
 PERIOD = 20e-9
 

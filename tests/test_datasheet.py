@@ -86,13 +86,14 @@ def test_timing_rows_stand_apart_in_cycle_order(data, tmp_path):
 def test_parts_cut_the_file_in_order(data, tmp_path):
     lines = generated(data, tmp_path).splitlines()
     parts = [line for line in lines if line.startswith(".. part: ")]
-    assert parts == [".. part: timing", ".. part: rows", ".. part: thresholds", ".. part: end"]
+    assert parts == [".. part: timing", ".. part: rows", ".. part: thresholds", ".. part: budget",
+                     ".. part: model", ".. part: end"]
     timing = lines[lines.index(".. part: timing"):lines.index(".. part: rows")]
     assert sum(line.startswith(".. list-table::") for line in timing) == 1
 
 
 def test_threshold_lines(data, tmp_path):
-    title, body = tables(generated(data, tmp_path))[-1]
+    title, body = tables(generated(data, tmp_path))[-3]
     assert title == ("Threshold error by slice and corner (schematic, drawn blocks extracted), "
                      "synthetic run")
     assert body[0][-1] == "Nominal"
@@ -151,3 +152,24 @@ def test_failure_leaves_the_old_tables(data, tmp_path):
     edit(data / "rows.csv", "0.5,mW,tt,tt,,1.1,", "0.5,mW,tt,tt,,,")
     assert datasheet.main([str(data), str(out)]) == 1
     assert out.read_text() == "old tables\n"
+
+
+def test_budget_lines(data, tmp_path):
+    title, body = tables(generated(data, tmp_path))[-2]
+    assert title.startswith("Error budget of each slice in mV at VIN (model")
+    first = body[1]
+    assert first[:4] == ["-24 mV", "tt", "+0.63", "-0.06"]
+    assert first[-2:] == ["1.95", "+2.05"]
+
+
+def test_model_lines_keep_the_difference_sign(data, tmp_path):
+    title, body = tables(generated(data, tmp_path))[-1]
+    assert "tt 0.075 mV, ss_hot 0.113 mV" in title
+    assert body[1] == ["-24 mV", "tt", "+0.300 mV", "+0.375 mV", "-0.075 mV"]
+
+
+def test_budget_from_another_run_fails(data, tmp_path):
+    path = data / "budget.csv"
+    path.write_text(path.read_text().replace('"synthetic run"', '"another run"', 1))
+    with pytest.raises(DatasheetError, match="another run"):
+        generated(data, tmp_path)

@@ -53,6 +53,23 @@ def test_staircase_error_has_its_previous_step_below():
     assert model.staircase_error_mv(parameters(), "z0") == pytest.approx(mean + 0.01 * (mean - 0.25))
 
 
+def test_budget_sums_systematic_memory_and_three_sigma():
+    terms = model.budget_terms(parameters(), "p3")
+    assert terms["systematic"] == pytest.approx(0.1 - 0.72 + 0.14)
+    assert terms["memory"] == pytest.approx(0.02 * (-34.0 - 24.0))
+    sigma = model.sigma_mv(parameters(), "p3")
+    assert terms["random_sigma"] == pytest.approx(math.sqrt(sigma ** 2 + 0.15 ** 2))
+    assert terms["bound"] == pytest.approx(0.48 + 1.16 + 3 * terms["random_sigma"])
+    assert terms["margin"] == pytest.approx(4.0 - terms["bound"])
+
+
+def test_budget_memory_comes_from_the_far_end_of_the_range():
+    below = model.budget_terms(parameters(), "m2")
+    assert below["memory"] == pytest.approx(0.01 * (34.0 + 16.0))
+    assert model.budget_terms(parameters(memory=-0.01), "m2")["memory"] == pytest.approx(-0.5)
+    assert model.budget_terms(parameters(), "z0")["memory"] == pytest.approx(-0.34)
+
+
 def test_pair_sigma_follows_the_kit():
     assert model.pair_sigma_mv(3.9, 1.0) == pytest.approx(5.515, abs=1e-3)
     assert model.pair_sigma_mv(2.2, 4.0) == pytest.approx(1.556, abs=1e-3)

@@ -179,3 +179,39 @@ def test_data_without_header_fails(tmp_path):
         record.read_data(str(path))
     with pytest.raises(RecordError, match="missing"):
         record.read_data(str(tmp_path / "ramp_tt.csv"))
+
+
+def test_budget_of_each_slice_and_corner(project, tmp_path):
+    found = {(row["slice"], row["corner"]): row for row in recorded(project, tmp_path, "budget.csv")}
+    assert len(found) == 14
+    assert float(found[("p3", "tt")]["compression_mv"]) == pytest.approx(-0.48)
+    assert float(found[("m3", "ss_hot")]["compression_mv"]) == pytest.approx(+0.72)
+    assert float(found[("m3", "ss_hot")]["memory_mv"]) == pytest.approx(-0.087)
+    assert float(found[("z0", "tt")]["margin_mv"]) < 4.0
+
+
+def test_model_against_transistors_keeps_the_sign(project, tmp_path):
+    found = {(row["slice"], row["corner"]): row for row in recorded(project, tmp_path, "model.csv")}
+    assert float(found[("m3", "tt")]["difference_mv"]) == pytest.approx(0.3 - 0.375)
+    assert float(found[("p3", "ss_hot")]["difference_mv"]) == pytest.approx(-0.45 + 0.5625, abs=1e-4)
+    assert float(found[("m1", "ss_hot")]["agree_mv"]) == pytest.approx(0.1125)
+
+
+def test_budget_without_a_term_fails(project, tmp_path):
+    log = run_folder(project) / "spec" / "model_budget" / "ss_hot" / "command.log"
+    edit(log, "budget_p1_noise_mv", "budget_p1_noize_mv")
+    with pytest.raises(RecordError, match="no figure budget_p1_noise_mv"):
+        recorded(project, tmp_path, "budget.csv")
+
+
+def test_garbled_model_log_fails(project, tmp_path):
+    log = run_folder(project) / "spec" / "model" / "tt" / "command.log"
+    edit(log, "agree_mv = 0.0750", "agree_mv = nan")
+    with pytest.raises(RecordError, match="unparsed line"):
+        recorded(project, tmp_path, "model.csv")
+
+
+def test_missing_model_run_fails(project, tmp_path):
+    shutil.rmtree(run_folder(project) / "spec" / "model" / "ss_hot")
+    with pytest.raises(RecordError, match="missing"):
+        recorded(project, tmp_path, "model.csv")
