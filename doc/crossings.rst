@@ -154,13 +154,13 @@ their low end in both, and the pair runs hot. The first case is kept as the row
 alpha_gain_hot_low on ff_cold with temp = 125 and vdd = 1.08, and is listed in
 signoff/pending with its figure. The second cannot be expressed on a
 signed-off corner, because the passives' corner is not a parameter of the
-row, and is listed in signoff/pending.
+row, and is listed in signoff/pending under the same row.
 
 The memory of the last sample reaches 316 uV with slow transistors and bcs
 passives at 125 C. The top-plate short is timed by an rppd and a MIM
 capacitor, which are at their low end there, so it ends 1.9 ns sooner after the input lines rise than at ss_hot (3.64 against 5.50 ns)
 while the slow phi1 loop still needs the time. It is listed in
-signoff/pending. A short timed from the clock's half period, or from the
+signoff/pending under the memory row. A short timed from the clock's half period, or from the
 same kind of devices as the loop, would follow the loop better.
 
 None of these blocks is mended yet.

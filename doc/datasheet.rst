@@ -373,6 +373,54 @@ each slice at each corner.
    where the ideal gives 4. Clean-clone CI of commit b264f20, transistors,
    schematic with the drawn +24 mV slice and the latches extracted.
 
+Error budget
+------------
+
+The threshold model (doc/model.rst) refers every source of threshold error
+to VIN. Its parameters are fitted at each corner by the ``model_budget``
+bench from three short block simulations: a deck of three slices on the
+channel's phase generator, bootstrapped lines and bias (charge injection,
+compression of the reference span, alpha times gain at PHI3, the memory of
+the last sample and the residue of a planted preamplifier and switch offset),
+a deck of four latches (the latch's own offset with its kickback and the
+share of each pair's mismatch at its input), and the noise bench. The
+mismatch sigmas take the kit's figures for each pair and capacitor unit.
+
+The systematic term is the sum of charge injection, compression and the
+latch's kickback. The memory term is the residue of a previous sample at the
+far end of the +/-34 mV input range. The total sigma adds the latch, the
+preamplifier, the capacitor ratio and the input-referred noise in quadrature.
+The bound is the magnitude of the systematic term plus that of the memory
+term plus three total sigmas, and the margin is what is left of the
+specification's 4 mV.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part: budget
+   :end-before: .. part: model
+
+The ``model`` bench fits the same parameters and then runs a nominal
+staircase of the seven slices on the transistors, which the model never
+sees. The row model_agree holds the largest difference of the mean threshold
+error to 1 mV at every corner.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part: model
+   :end-before: .. part: end
+
+DNL and INL over long records come from the model, because a transient of a
+million conversions is out of reach. ``make linearity`` runs the model bench
+at each corner, draws the seven thresholds from the model's distributions
+with a fixed seed, and passes a slow ramp and a sine, both beyond the
++/-28 mV window, of 1,048,576 samples each through them. Its figures and the
+run that made them are in doc/model.rst (DNL and INL).
+
+.. figure:: linearity.png
+   :width: 100%
+
+   DNL and INL of each code at the four corners from the model, for one draw
+   of the thresholds and a ramp of 1,048,576 samples (``make linearity``, see
+   doc/model.rst for the run).
+
 The drawn slice
 ---------------
 

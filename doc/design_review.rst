@@ -54,7 +54,9 @@ channel as first built, with measurements of its runs.
      - high
      - The model command runs its own nominal seven-slice staircase and
        prints the largest difference; its parameters come from block benches.
-     - not built yet (listed in signoff/pending)
+     - the ``model`` bench and the row model_agree at every corner; the
+       planted preamplifier load fault, caught by the model's latch term
+       (row model_latch_term)
    * - R5
      - The feedback switch's resistance moves about six times over the
        corners, so the phi1 loop could not both keep 60 degrees of phase
