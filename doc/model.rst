@@ -104,18 +104,19 @@ devices. CI does not compare the model's sigma with the transistors.
 Agreement and cost
 ------------------
 
-The bench's own staircase runs the seven slices of benches/thresholds.sp with
-the same fixture and sources, over +/-1.5 mV around each ideal threshold in
-0.25 mV steps, and measures each flip with the threshold measurement of the
+The bench's own staircase (benches/model_staircase.sp) runs the seven slices
+with the fixture and sources of the thresholds bench, over +/-1.5 mV around
+each ideal threshold in 0.25 mV steps, in one pass, and measures each flip with the threshold measurement of the
 thresholds bench. It is nominal, so the model's mean error stands in for the
 mean of the mismatch samples. agree_mv is the largest difference over the
 seven slices (row model_agree, 1 mV).
 
-The figures below come from the four runs that ``make -j2 linearity`` made
-with commit 8767808 (``signoff sim ... model``, the drawn +24 mV slice and
-every latch extracted, the other preamplifiers and the arrays schematic).
-Core-seconds are the sum of the four ngspice runs of the bench, two run side
-by side.
+The figures below come from the four runs that ``make -j3 linearity`` made
+with commit fad9ca8 (``signoff sim ... model``, the drawn +24 mV slice and
+every latch extracted, the other preamplifiers and the arrays schematic),
+which gave the same figures as the first runs with commit 8767808.
+Core-seconds are the sum of the four ngspice runs of the bench, three run
+side by side.
 
 .. list-table::
    :header-rows: 1
@@ -131,33 +132,36 @@ by side.
      - +8 mV
      - 0.310
      - -1.82 mV
-     - 231
+     - 210
    * - ss_hot
      - 0.262
      - +8 mV
      - 0.369
      - -2.13 mV
-     - 224
+     - 201
    * - ss_cold
      - 0.167
      - +8 mV
      - 0.228
      - -1.37 mV
-     - 230
+     - 236
    * - ff_cold
      - 0.235
      - -24 mV
      - 0.289
      - -1.87 mV
-     - 226
+     - 212
 
-The row model_latch_term holds the latch term, the latch's sigma divided by
-alpha A of the slowest slice, to the 0.5 mV that the error budget allows it.
+The ``model_budget`` bench runs the same three block decks without the
+staircase and prints each slice's error budget, which the datasheet
+tabulates. Its row model_latch_term holds the latch term, the latch's sigma
+divided by alpha A of the slowest slice, to the 0.5 mV that the error budget
+allows it.
 
 DNL and INL
 -----------
 
-``make -j2 linearity`` runs the model bench at the four corners into
+``make linearity`` runs the model bench at the four corners into
 build/linearity, draws one channel's seven thresholds from the model's means
 and sigmas (seed 1), and converts two records of 1,048,576 samples each: a
 ramp from -34 to +34 mV and a sine of 34 mV amplitude with 10007 cycles in
@@ -175,7 +179,8 @@ build/linearity/linearity.csv (corner, record, code, dnl_lsb, inl_lsb) and
 build/linearity/summary.csv (corner, record, samples, off_by_one_share,
 worst_dnl_lsb, worst_inl_lsb).
 
-The results of the same run (model):
+The results of the same run (model, ``make -j3 linearity`` with commit
+fad9ca8):
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +240,8 @@ Planted fault
 
 tests/faults/preamp_load_length.patch types both preamplifier loads with
 l=5.38u in place of 53.8u, and its [[fault]] entry expects the row
-model_latch_term to fail. In a nominal model bench at tt on a copy of commit
+model_latch_term to fail. The row's figure comes from the ``model_budget``
+bench, so the fault reruns only the block decks at each corner. In a nominal model bench at tt on a copy of commit
 8767808 with the patch of commit a9fcb18 applied, alpha A of the schematic slices fell from
 6.73 to 1.74 and latch_term_mv rose from 0.310 to 1.104 mV against its
 0.5 mV limit. The model still agreed with the patched transistors within

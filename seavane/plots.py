@@ -206,8 +206,8 @@ def plot_linearity(path, out):
                  f"INL {found['inl_lsb']:+.3f} LSB")
         codes = [point[0] for point in points]
         colour = CORNER_COLOURS.get(corner)
-        upper.plot(codes, [point[1] for point in points], "o-", color=colour, markersize=3, label=label)
-        lower.plot(codes, [point[2] for point in points], "o-", color=colour, markersize=3)
+        upper.plot(codes, [point[1] for point in points], "o-", color=colour, markersize=3)
+        lower.plot(codes, [point[2] for point in points], "o-", color=colour, markersize=3, label=label)
     for axes, name in ((upper, "DNL (LSB)"), (lower, "INL (LSB)")):
         axes.axhline(0.0, color="#999999", linewidth=0.5)
         axes.set_ylabel(name)
@@ -215,7 +215,7 @@ def plot_linearity(path, out):
     lower.set_xticks(range(CODES))
     lower.set_xlabel("CODE")
     upper.set_title("DNL and INL per code")
-    upper.legend(loc="best", frameon=False, fontsize=7)
+    lower.legend(loc="upper right", frameon=False, fontsize=6)
     caption(figure, f"Python model, {title or path}")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, os.path.join(out, "linearity.png"))
