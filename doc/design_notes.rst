@@ -14,14 +14,16 @@ alpha times gain below 5 with plain rppd loads
    voltage near 0.7 V at the 0.3 V drain-source voltage left at ss_cold, and the
    ss_cold headroom caps the load drop near 0.4 V. A PMOS mirror now draws 20 uA
    of each side's 33 uA, so the rppd load is 28 kOhm for a 0.36 V drop at tt.
-   alpha times gain is now 5.8 at ss_hot (``preamp`` bench).
+   alpha times gain was then 5.8 at ss_hot (``preamp`` bench). With the later
+   changes to the preamplifier and the latch it is 5.24 at ss_hot in the CI of
+   b264f20.
 
 alpha of 0.848 at ff_cold
    The pair's gate-drain overlap, multiplied by a gain of 8, loaded the top
    plate on top of the smaller cap_bcs units. Each input now also drives a
    half-width NMOS whose drain and source sit on the opposite output, so its
-   overlap cancels most of the Miller charge. alpha is 0.91 or more at every
-   corner.
+   overlap cancels most of the Miller charge. alpha was then 0.91 or more at
+   every corner, and is 0.898 at ff_cold in the CI of b264f20.
 
 The series resistor does not set the phi1 loop's speed
    The phase margin stayed near 90 degrees for any series rppd from 2 to
@@ -98,7 +100,7 @@ CLKO rose before the latch had room
    left less than 3.5 ns for the decision at the slow corners. CLKO now rises
    as PHI1 falls, near the middle of the interval in which T holds a
    sample's decision, and the encoder's code appears in the second half of
-   the next cycle. The clkgen bench prints the window (clko_lead_ns, 14 ns
+   the next cycle. The clkgen bench prints the window (clko_lead_ns, 13.6 ns
    or more) and the time PHI3 stays high before the latch resets
    (phi3_width_ns, row strobe_width).
 
@@ -136,7 +138,7 @@ Bootstrap bottom plate below ground at turn-off
 
 Devices beyond 1.6 V across gate and bulk or a junction
    The largest gate-source, gate-drain or drain-source voltage of any device
-   is 1.53 V at ff_cold (stress_v, row switch_stress). Beyond those pairs, the
+   is 1.52 V at ff_cold in the CI of b264f20 (stress_v, row switch_stress). Beyond those pairs, the
    same 72 device pairs exceed 1.6 V at every corner, peaking at 1.98 V at
    ff_cold with the pins at 0.767 V:
 
@@ -164,8 +166,10 @@ Operating point fails at ss_cold
 PHI3 delay spreads from 2.7 to 5.0 ns
    The rppd and MIM spread alone is -20 to +23 percent, and the detecting
    inverter is slow at ss_cold. A two-stage RC and an NMOS-heavy detector were
-   both worse. The single stage is kept, because the latch window still stays
-   at 5.1 ns or more at every corner (``clkgen`` bench, clko_lead_ns).
+   both worse. The single stage is kept, because the latch window stayed at
+   5.1 ns or more at every corner with CLKO of that time (``clkgen`` bench,
+   clko_lead_ns). CLKO now rises as PHI1 falls, and the window is 13.6 ns or
+   more in the CI of b264f20.
 
 Latch
 -----
