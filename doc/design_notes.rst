@@ -101,7 +101,7 @@ CLKO rose before the latch had room
    as PHI1 falls, near the middle of the interval in which T holds a
    sample's decision, and the encoder's code appears in the second half of
    the next cycle. The clkgen bench prints the window (clko_lead_ns, 13.6 ns
-   or more) and the time PHI3 stays high before the latch resets
+   or more in the CI of b264f20) and the time PHI3 stays high before the latch resets
    (phi3_width_ns, row strobe_width).
 
 Gate margin 0.855
