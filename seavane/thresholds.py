@@ -187,7 +187,7 @@ def check_passes(coarse_path, results, period=PERIOD):
             print(f"slice {name}: coarse pass: {problem}", file=sys.stderr)
             result["error_mv"] = None
             continue
-        if abs(result["error_mv"] - coarse) > 0.5 * (COARSE_STEP_MV + STAIRCASE_STEP_MV):
+        if abs(result["error_mv"] - coarse) > 0.5 * COARSE_STEP_MV + FINE_MARGIN_MV:
             print(f"slice {name}: fine flip {result['error_mv']:+.3f} mV lies outside the coarse "
                   f"bracket around {coarse:+.3f} mV", file=sys.stderr)
             result["error_mv"] = None

@@ -118,7 +118,7 @@ def test_table_gives_each_slice_error_and_gain(tmp_path):
         assert results[name]["gain"] == pytest.approx(5.0)
 
 
-def write_two_passes(folder, offsets_mv, swap=None, fine_offsets_mv=None):
+def write_two_passes(folder, offsets_mv, swap=None, fine_offsets_mv=None, window_offsets_mv=None):
     """Coarse and fine records of a two-pass run, the fine levels chosen as the bench chooses them.
 
     fine_offsets_mv moves a slice's threshold in the fine pass and its window with it, as a
@@ -126,10 +126,11 @@ def write_two_passes(folder, offsets_mv, swap=None, fine_offsets_mv=None):
     """
     write_table(folder / "thresholds_coarse.dat", offsets_mv, swap=swap, levels_of=coarse_levels_mv)
     fine = dict(offsets_mv, **(fine_offsets_mv or {}))
+    window = fine if window_offsets_mv is None else window_offsets_mv
     windows = {}
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
         coarse = coarse_levels_mv(nominal)
-        decisions = decide(coarse, nominal + fine[name])
+        decisions = decide(coarse, nominal + window[name])
         windows[nominal] = fine_levels_mv(coarse, decisions) if 1 in decisions else staircase_levels_mv(nominal)
     write_table(folder / "thresholds.dat", fine, swap=swap, levels_of=lambda nominal: windows[nominal])
 
@@ -178,6 +179,25 @@ def test_fine_flip_outside_its_bracket_gives_no_figure(tmp_path, capsys):
     assert "err_m1_mv" not in captured.out
     assert "err_p1_mv" not in captured.out
     assert "outside the coarse bracket" in captured.err
+
+
+def test_flip_on_a_coarse_level_is_kept_within_the_margin(tmp_path, capsys):
+    offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
+    offsets["z0"] = 0.01
+    write_two_passes(tmp_path, offsets, fine_offsets_mv={"z0": -0.01}, window_offsets_mv=offsets)
+    thresholds.post(str(tmp_path))
+    assert "err_z0_mv = -0.1250" in capsys.readouterr().out
+
+
+def test_check_keeps_a_flip_at_the_window_edge_despite_rounding(tmp_path):
+    offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
+    offsets["z0"] = 0.01
+    path = tmp_path / "thresholds_coarse.dat"
+    write_table(path, offsets, levels_of=coarse_levels_mv)
+    results = {"z0": {"error_mv": -0.125 - 4e-8, "gain": 5.0}, "p1": {"error_mv": 1.625 + 4e-8, "gain": 5.0}}
+    checked = thresholds.check_passes(str(path), results)
+    assert checked["z0"]["error_mv"] == pytest.approx(-0.125)
+    assert checked["p1"]["error_mv"] == pytest.approx(1.625)
 
 
 def test_two_pass_post_needs_the_coarse_record(tmp_path):

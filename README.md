@@ -119,13 +119,13 @@ whole sign-off is
 `make signoff`, and `.ci/run` installs what it needs, builds, tests and signs
 off both configurations as CI does.
 
-The datasheet's figures and curves come from one sign-off run. `make record
-FROM=build/signoff RUN="clean-clone CI of commit HASH"` writes the run's
-figures to doc/data, and `make plots` draws doc/threshold_error.png,
-doc/ramp_transfer.png and doc/linearity.png from them with matplotlib, which it
-installs in build/plotenv. The linearity plot needs the model's
-build/linearity/linearity.csv and fails without it, so until the model is
-built you draw the other two with `make plots PLOTS="thresholds ramp"`.
+The datasheet (doc/datasheet.rst) takes its figures and curves from one
+sign-off run. `make record FROM=build/signoff RUN="clean-clone CI of commit
+HASH"` writes the run's figures to doc/data, `make datasheet` writes the
+datasheet's tables from them, and `make plots` draws doc/threshold_error.png,
+doc/ramp_transfer.png and doc/linearity.png with matplotlib, which it installs
+in build/plotenv. The linearity plot reads build/linearity/linearity.csv from
+`make linearity` and fails without it.
 
 ## Layout of the project
 
