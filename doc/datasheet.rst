@@ -260,9 +260,9 @@ derates, and adds a hold buffer on RST_N. Its power comes from the routed
 netlist and its parasitics, with CLKO at 50 MHz, each bit of T switching as
 it does in the ramp (one transition in 69 samples) and RST_N held high.
 
-The encoder's rows were measured after the recorded run, each by its own
-``signoff sim`` of signoff/seavane.toml on the project's tree, and every one
-is met:
+The encoder's rows come from the clean-clone CI of commit 8db1c07, like the
+other rows, and every one is met. The same figures came from single
+``signoff sim`` runs of each bench on the project's tree:
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ is met:
      - 0.461 ns and 0.321 ns
      - the same encoder_flow run
    * - no row
-     - power at the ramp's activity
+     - power at the ramp's activity (printed by encoder_flow)
      - 22.5 uW slow, 34.4 uW fast
      - the same encoder_flow run
 
@@ -317,7 +317,7 @@ Measured performance
 --------------------
 
 Every figure in the tables below comes from the clean-clone CI of commit
-b264f20, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
+8db1c07, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
 pending) and SIGNOFF PASS for signoff/slice_p3.toml. ``make record`` wrote
 the run's figures to doc/data and ``make datasheet`` writes the tables from
 them, so a later run refreshes them with::
@@ -325,8 +325,8 @@ them, so a later run refreshes them with::
    make record FROM=build/signoff RUN="clean-clone CI of commit HASH"
    make datasheet
 
-Each figure is a transistor simulation in ngspice. None comes from the
-model. The drawn +24 mV slice runs extracted whole in every bench that
+Each figure but those of the model's two rows is a transistor simulation in
+ngspice. The drawn +24 mV slice runs extracted whole in every bench that
 contains it (thresholds, cm, noise, memory, ramp and ramp100), and every
 slice's latch runs extracted. The other six slices' preamplifiers and arrays,
 the phase generator, the bootstrapped lines and the bias run as schematics
@@ -340,9 +340,9 @@ the latch extracted.
 
 A row holds at every corner unless its corner list is shorter, and the Worst
 column gives its figure at the corner with the least margin. Stretch rows
-gate nothing. The recorded run predates the encoder's benches, so the
-encoder's rows read not measured in it. Their figures are given under
-Encoder. model_agree is not measured because the model is not built.
+gate nothing. The model's rows (model_agree and model_latch_term) come from
+the model, fitted at each corner from block simulations, and model_agree
+compares it with a nominal staircase on the transistors.
 
 .. include:: datasheet_rows.rst
    :start-after: .. part: rows
@@ -361,7 +361,7 @@ each slice at each corner.
 
    Threshold error of the seven slices at the four corners: the mean of 20
    mismatch samples (dot) and mean plus and minus 3 sigma (bar) against the
-   +/-4 mV limit. Clean-clone CI of commit b264f20, transistors, schematic
+   +/-4 mV limit. Clean-clone CI of commit 8db1c07, transistors, schematic
    with the drawn +24 mV slice and the latches extracted.
 
 .. figure:: ramp_transfer.png
@@ -370,7 +370,7 @@ each slice at each corner.
    Code and flags of the whole channel with the encoder acting, for a ramp of
    1 mV a sample over +/-34 mV at 50 MS/s and tt, against the ideal
    quantiser. At +8 mV, exactly on a threshold, the channel gives code 5
-   where the ideal gives 4. Clean-clone CI of commit b264f20, transistors,
+   where the ideal gives 4. Clean-clone CI of commit 8db1c07, transistors,
    schematic with the drawn +24 mV slice and the latches extracted.
 
 Error budget
@@ -445,7 +445,7 @@ Known misses
 ------------
 
 The rows below are not met and stand in signoff/pending, unless marked as a
-stretch. Figures are from the clean-clone CI of commit b264f20 unless another
+stretch. Figures are from the clean-clone CI of commit 8db1c07 unless another
 run is named.
 
 memory
@@ -470,10 +470,6 @@ alpha_gain_hot_low
    specification's ranges lies outside the four corners and was found by
    ``make crossings`` (Crossing corners). The preamplifier's gain falls with
    the best-case loads where the pair runs hot. It is not mended.
-
-model_agree
-   The agreement of the model with the transistors is not measured, because
-   the model is not built.
 
 ramp_100 (stretch)
    At 100 MS/s seven codes are never produced at tt, ss_hot and ss_cold, and

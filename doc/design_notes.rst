@@ -386,13 +386,12 @@ Sensitivity to a top plate's coupling
 CI time
 -------
 
-The table gives the core-seconds of each bench in one ``signoff run``, the
-time from a run's deck to its last file summed over its runs. The thresholds
-figure was measured in the clean-clone ``.ci/run`` of commit da12a32, whose 80
-runs took 32,650 core-seconds (408 s a run, eight at a time, with other
-simulations on the machine for part of it). The others are single runs of
-``signoff sim`` on the work tree, scaled by the runs that a whole sign-off
-makes, and are estimates.
+The table gives the core-seconds of each bench in the channel's sign-off, the
+time from a run's deck to its last file summed over its runs, and for the
+command benches the ngspice time that they print or the flow's time on its
+two cores. It was measured in the clean-clone ``.ci/run`` of commit 79e06c4,
+whose circuit and benches are those of commit 8db1c07 but for the order of
+the benches and the tolerance of the thresholds post (below).
 
 .. list-table::
    :header-rows: 1
@@ -400,63 +399,68 @@ makes, and are estimates.
    * - Bench
      - Runs
      - Core-seconds
-     - Source
-   * - thresholds
+   * - thresholds (two passes)
      - 80
-     - 32,650
-     - measured in CI
+     - 16,734
    * - ramp
      - 4
-     - about 4,400
-     - 1,094 s at tt
+     - 4,394
    * - ramp100
      - 4
-     - about 2,200
-     - half the ramp's length
+     - 3,386
    * - cm
      - 4
-     - about 2,000
-     - 504 s at ss_hot
-   * - latch_offset
-     - 80
-     - about 1,440
-     - 358 s for 20 samples at tt
-   * - switches, and its planted fault
-     - 8
-     - about 1,300
-     - 160 s at ss_cold
+     - 2,474
+   * - model
+     - 4
+     - 1,033
    * - memory
      - 4
-     - about 600
-     - 134 s at ss_hot
-   * - slice (signoff/slice_p3.toml)
+     - 649
+   * - model_budget
      - 4
-     - 577
-     - measured
-   * - clkgen, latch, noise, stability, preamp
+     - 634
+   * - switches
+     - 4
+     - 615
+   * - latch_offset
      - 20
-     - about 570
-     - single runs
-   * - model, and its planted fault
-     - 8
-     - about 1,800
-     - 224 to 231 s a corner (doc/model.rst)
+     - 357
+   * - preamp, clkgen, noise, latch, stability
+     - 21
+     - 522
+   * - encoder_flow, encoder_bench, encoder_reset
+     - 3
+     - about 190
    * - total
      - 
-     - about 47,500
-     - 
+     - about 31,000
 
-On eight cores that is about 99 minutes if every core stays busy, which is
-over the 60 minutes aimed at and inside the 120-minute limit. The thresholds
-runs hold 70 percent of it. Each run takes 1.8 times as long as with
-schematics, because the extracted slice and latch split every finger into a
-device of its own and add their wiring. The table was made with reltol = 1e-3
-and a +/-5 mV staircase. The tighter reltol of the final settings costs about
-15 percent and the +/-4.5 mV staircase saves about 9 percent of the
-thresholds runs, neither measured in a whole run. The clean-clone CI of
-commit e44e70d, with both, took 5,214 s from start to end, 4,971 s of them
-in the channel's spec stage, and that of commit b264f20 took 5,319 s. The layout fault
-is aimed at LVS, which takes seconds.
+That CI took 4,367 s (72.8 minutes): 3,940 s in the channel's spec stage,
+285 s for its three planted faults run side by side, and the drawn slice's
+configuration in about 2 minutes. With one core-second a second on each of
+eight cores the spec stage would take 3,870 s, so the cores were kept busy,
+and the 60 minutes aimed at is missed by the work itself. The thresholds
+runs took 26,637 core-seconds in the CI of b264f20 with one staircase of 37
+steps and 16,734 with the two passes. In that CI the four ramp and four ramp100
+runs, about 20 minutes each, started only after the thresholds runs. Listing
+their benches first in the configuration (commit 8db1c07) did not change
+that: in both CIs the runs started in the order of the rows, and the
+threshold rows come first in the locked limits. The clean-clone CI of commit 8db1c07 took
+4,771 s (79.5 minutes), its threshold runs 18,761 core-seconds. The layout fault is
+aimed at LVS, which takes seconds, the logic fault at the encoder's
+testbench, and the model fault at the model_budget bench, which skips the
+model's staircase.
+
+A thresholds post in the CI of 79e06c4 gave no figure for the 0 mV slice of
+mismatch sample 18 at tt. Its coarse pass decided 0 at 0 mV and 1 at
++1.5 mV, and its fine pass decided 1 at 0 mV, so the threshold lies within a
+few microvolts of 0 mV and the fine flip (-0.125 mV) sits at the edge of its
+window, 0.875 mV from the bracket's centre, which rounding put past the
+0.875 mV that the check allowed. The check now accepts any flip inside the
+fine window (1.0 mV from the bracket's centre), which is what the window's
+0.25 mV margin is for, and still refuses a window moved by a coarse step.
+The single staircase of the CI of b264f20 gave -0.125 mV for that sample.
 
 Two ways to make the channel's runs cheaper were measured and not taken.
 Merging the extracted fingers of each device into one device of ng fingers

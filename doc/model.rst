@@ -241,10 +241,12 @@ Planted fault
 tests/faults/preamp_load_length.patch types both preamplifier loads with
 l=5.38u in place of 53.8u, and its [[fault]] entry expects the row
 model_latch_term to fail. The row's figure comes from the ``model_budget``
-bench, so the fault reruns only the block decks at each corner. In a nominal model bench at tt on a copy of commit
-8767808 with the patch of commit a9fcb18 applied, alpha A of the schematic slices fell from
-6.73 to 1.74 and latch_term_mv rose from 0.310 to 1.104 mV against its
-0.5 mV limit. The model still agreed with the patched transistors within
-0.305 mV. That run took 338 core-seconds. The fault was not run at the other
-corners. An earlier version of the fault with l=21u lowered alpha A only to
-4.49 and gave 0.427 mV at tt, below the limit, so it was replaced.
+bench, so the fault reruns only the block decks at each corner. In the
+clean-clone CI of commit 8db1c07 the fault was caught at every corner, with
+latch_term_mv at 1.104 (tt), 1.334 (ss_hot), 0.878 (ss_cold) and 1.029 mV
+(ff_cold) against its 0.5 mV limit. In an earlier nominal model bench at tt
+on a copy of commit 8767808 with the patch applied, alpha A of the schematic
+slices fell from 6.73 to 1.74 while the model still agreed with the patched
+transistors within 0.305 mV. An earlier version of the fault with l=21u
+lowered alpha A only to 4.49 and gave 0.427 mV at tt, below the limit, so it
+was replaced.
