@@ -44,8 +44,9 @@ def fine_levels_mv(coarse, decisions):
     """Levels of the second pass from the first pass's decisions.
 
     The first level whose decision is 1 and the level below it bracket the
-    flip. The bench makes the same choice in its control section; this is
-    the reference that its tests and the post check hold it to.
+    flip. The bench makes the same choice in its control section, and the
+    tests hold that choice to this one. The post checks each fine flip
+    against the coarse record itself (check_passes).
     """
     if len(coarse) != len(decisions) or not coarse:
         raise MeasurementError("coarse levels and decisions differ in number")
