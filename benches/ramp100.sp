@@ -28,6 +28,9 @@ aencoder_out [dcode2 dcode1 dcode0 dover dunder] [code2 code1 code0 over under] 
 
 .control
 save v(vdd) vdd#branch v(srcp_in) v(srcn_in) v(code0) v(code1) v(code2) v(over) v(under)
+* Keep the other benches' trtol of 7; ngspice cuts it to 1 when an XSPICE
+* instance is present, which doubles the timepoints
+set xtrtol=7
 run
 
 * Average supply power over the conversions; the encoder's own power is not simulated

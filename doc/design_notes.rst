@@ -332,6 +332,22 @@ Thresholds found in two passes
    b264f20 and one (+8 mV slice, sample 3) moved by one step, from +0.375 to
    +0.125 mV.
 
+   The two passes now share one transient, so the fine pass needs no
+   start-up cycles of its own (19 cycles in place of 22). The control section
+   stops the transient at 190.5 ns, once every coarse level but the last is
+   decided, counts each slice's levels that decided 0, and sets the gain of a
+   VCVS that adds the fine window's start to a fixed staircase of 0.25 mV
+   steps. The unit step that the gain scales rises at 194.5 ns with the
+   staircase's 100 ps edge, so no level moves while the transient is stopped.
+   The last coarse level (+4.5 mV) is still converted and checked by the
+   post, and a slice that has not flipped by +3 mV gets the top window. At
+   the four corners (nominal, ``signoff sim ... thresholds --samples 0``)
+   every slice gave the same error as with the reset between the passes. The
+   first fine level now follows the +4.5 mV coarse level in place of the
+   start-up, and its latch input moved by 0.3 mV at tt (0.05 mV at the
+   input), inside the 0.25 mV margin below the bracket that holds it. A run
+   at tt took 156 s against 181 s.
+
 Drawn slice
 -----------
 
@@ -469,9 +485,13 @@ run at tt from 183 to 140 s, but the kit's PSP model gives a device of ten
 fingers 9 percent less gate capacitance (75.9 against 83.1 fF for 10 x 2 um
 at L = 0.5 um, 0.55 V) than ten separate fingers, and the +24 mV slice's
 threshold moved by one step. The lighter load would flatter the overdrive's
-settling, so the extraction stays finger by finger. The ramp benches take
-about twice a thresholds run's time a cycle, because any XSPICE event
-instance doubles the timepoints of a channel transient: 300 ns at tt gave
-6,342 rows with the encoder, 6,342 with only an adc_bridge on RST_N, and
-3,194 with no bridge. The encoder stays in d_cosim, because the ramp rows
-are the channel with its encoder acting.
+settling, so the extraction stays finger by finger. The ramp benches took about twice a thresholds run's time a cycle
+(300 ns at tt gave 6,342 timepoints with the encoder and 3,194 without).
+ngspice sets trtol to 1 in place of 7 when a netlist holds any XSPICE
+instance, and prints "Reducing trtol to 1 for xspice 'A' devices"; even one
+adc_bridge on RST_N doubled the timepoints. The ramp decks set xtrtol = 7,
+so the channel runs at the same trtol as in every other bench, with the
+encoder still in d_cosim. At tt, 100 ns took 1,069 timepoints against 2,101,
+and the whole ramp gave 0 code errors, 0 missing codes and 0.907 mW (0.909 mW
+in the CI of 8db1c07, a 0.2 percent change from the coarser time steps). The
+100 MS/s ramp at tt still misses its 7 codes.

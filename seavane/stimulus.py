@@ -51,47 +51,43 @@ def thresholds_include(span_mv, names=tuple(timing.SLICE_NAMES)):
     return text
 
 
-def parametric_source(name, count, period):
-    """Two PWL sources stepping from start_NAME by step_NAME, so alterparam can move them."""
-    expressions = [f"start_{name}+{index}*step_{name}" for index in range(count)]
-    sides = []
-    for pin, sign in (("p", ""), ("n", "-")):
-        points = [(0.0, expressions[0])]
-        for index in range(1, count):
-            start = timing.level_change(timing.START_CYCLES + index, period)
-            points.append((start, expressions[index - 1]))
-            points.append((start + timing.EDGE, expressions[index]))
-        pairs = [f"{time * 1e9:.3f}n {{{sign}0.5*({value})}}" for time, value in points]
-        rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
-        body = "\n+ ".join(rows)
-        sides.append(f"Vd{pin}_{name} src{pin}_{name} cm pwl(\n+ {body})\n")
-    return "".join(sides)
+def continued_source(name, levels_mv, period):
+    """Coarse levels, then the fine steps from zero, offset by Eoffset once the window is known.
+
+    Eoffset's gain starts at zero and is set to the fine window's start while the
+    transient is stopped, before the fine steps begin, so the sum keeps its edges.
+    """
+    return (f"Vlevel_{name} level_{name} 0 pwl(\n+ {pwl_points(levels_mv, period, 1.0)})\n"
+            f"Eoffset_{name} offset_{name} level_{name} fine 0 0\n"
+            f"Edp_{name} srcp_{name} cm offset_{name} 0 0.5\n"
+            f"Edn_{name} srcn_{name} cm offset_{name} 0 -0.5\n")
 
 
 def two_pass_include():
     """Sources and constants of the two-pass thresholds bench.
 
-    The first pass runs the coarse levels from the .param values below; the
-    deck's control section then moves start_NAME and step_NAME to the fine
-    levels around each slice's flip and runs again.
+    One transient holds both passes. The coarse levels run first; the deck stops
+    when all but the last are decided, sets each slice's fine window, and resumes
+    into the fine steps, so the second pass needs no start-up cycles of its own.
     """
     coarse_count = len(coarse_levels_mv(0.0))
-    count = max(coarse_count, fine_count())
+    fine_steps = [index * STAIRCASE_STEP_MV for index in range(fine_count())]
+    first_fine = timing.START_CYCLES + coarse_count
+    fine_start = timing.level_change(first_fine, PERIOD)
+    decide = timing.decision_read(first_fine - 2, PERIOD) + 1e-9
+    stop = timing.decision_read(first_fine + fine_count() - 1, PERIOD) + 1e-9
     text = HEADER
+    text += (f"Vfine fine 0 pwl(0 0 {fine_start * 1e9:.3f}n 0 "
+             f"{(fine_start + timing.EDGE) * 1e9:.3f}n 1)\n")
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
-        text += parametric_source(name, count, PERIOD)
-        text += (f".param start_{name}={(nominal - STAIRCASE_SPAN_MV) * 1e-3:.6f} "
-                 f"step_{name}={COARSE_STEP_MV * 1e-3:.6f}\n")
+        text += continued_source(name, coarse_levels_mv(nominal) + fine_steps, PERIOD)
         text += f".csparam nominal_{name}={nominal * 1e-3:.6f}\n"
-    coarse_stop = timing.decision_read(timing.START_CYCLES + coarse_count - 1, PERIOD) + 1e-9
-    fine_stop = timing.decision_read(timing.START_CYCLES + fine_count() - 1, PERIOD) + 1e-9
-    decode = timing.CLOCK_DELAY + 0.475 * PERIOD
-    text += f".param tstop={coarse_stop * 1e9:.1f}n\n"
-    text += (f".csparam coarse_stop={coarse_stop * 1e9:.1f}n fine_stop={fine_stop * 1e9:.1f}n\n"
-             f".csparam decode_delay={decode * 1e9:.2f}n period={PERIOD * 1e9:.1f}n "
-             f"start_cycles={timing.START_CYCLES}\n"
+    text += f".param tstop={stop * 1e9:.1f}n\n"
+    text += (f".csparam fine_decide={decide * 1e9:.1f}n fine_stop={stop * 1e9:.1f}n\n"
+             f".csparam clock_delay={timing.CLOCK_DELAY * 1e9:.2f}n period={PERIOD * 1e9:.1f}n "
+             f"start_cycles={timing.START_CYCLES} coarse_count={coarse_count}\n"
              f".csparam coarse_first={-STAIRCASE_SPAN_MV * 1e-3:.6f} coarse_step={COARSE_STEP_MV * 1e-3:.6f} "
-             f"fine_step={STAIRCASE_STEP_MV * 1e-3:.6f} fine_margin={FINE_MARGIN_MV * 1e-3:.6f}\n")
+             f"fine_margin={FINE_MARGIN_MV * 1e-3:.6f}\n")
     return text
 
 

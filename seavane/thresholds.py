@@ -35,24 +35,27 @@ def coarse_levels_mv(nominal_mv):
     return staircase_levels_mv(nominal_mv, STAIRCASE_SPAN_MV, COARSE_STEP_MV)
 
 
+COARSE_COUNT = len(coarse_levels_mv(0.0))
+
+
 def fine_count():
     """Conversions of the second pass: one coarse step and a margin each side."""
     return int(round((COARSE_STEP_MV + 2 * FINE_MARGIN_MV) / STAIRCASE_STEP_MV)) + 1
 
 
 def fine_levels_mv(coarse, decisions):
-    """Levels of the second pass from the first pass's decisions.
+    """Levels of the second pass from the coarse decisions known when it starts.
 
-    The first level whose decision is 1 and the level below it bracket the
-    flip. The bench makes the same choice in its control section, and the
-    tests hold that choice to this one. The post checks each fine flip
-    against the coarse record itself (check_passes).
+    decisions holds every coarse level but the last, which is still being
+    converted when the window is chosen and is taken to decide 1. As in
+    find_flip, the level above the flip is the one after as many levels as
+    decided 0. The bench makes the same choice in its control section, and the
+    tests hold that choice to this one. The post checks each fine flip against
+    the whole coarse record (check_passes).
     """
-    if len(coarse) != len(decisions) or not coarse:
-        raise MeasurementError("coarse levels and decisions differ in number")
-    if 1 not in decisions:
-        raise MeasurementError(f"the coarse pass never flips up to {coarse[-1]:.3f} mV")
-    above = decisions.index(1)
+    if len(decisions) != len(coarse) - 1 or not decisions:
+        raise MeasurementError("the decisions must cover every coarse level but the last")
+    above = decisions.count(0)
     start = coarse[above] - COARSE_STEP_MV - FINE_MARGIN_MV
     return [start + index * STAIRCASE_STEP_MV for index in range(fine_count())]
 
@@ -135,13 +138,17 @@ def strobe_time(columns, cycle, period):
     raise MeasurementError(f"PHI3 does not rise in cycle {cycle}")
 
 
-def slice_record(columns, name, period=PERIOD):
-    """Levels (mV), decisions and latch inputs (mV) of one slice's staircase."""
+def slice_record(columns, name, period=PERIOD, first=timing.START_CYCLES, count=None):
+    """Levels (mV), decisions and latch inputs (mV) of one slice's staircase.
+
+    The conversions start at cycle first and run to the end of the table, or
+    for count cycles.
+    """
     vdd = sample(columns, "vdd", columns["time"][-1])
     levels, decisions, overdrives = [], [], []
-    cycle = timing.START_CYCLES
+    cycle = first
     last_read = timing.decision_read(cycle, period)
-    while last_read <= columns["time"][-1]:
+    while last_read <= columns["time"][-1] and (count is None or len(levels) < count):
         levels.append(1e3 * sample(columns, f"vin_{name}", timing.level_read(cycle, period)))
         output = sample(columns, f"t_{name}", last_read)
         if abs(output - vdd / 2) < 0.4 * vdd:
@@ -153,18 +160,23 @@ def slice_record(columns, name, period=PERIOD):
         last_read = timing.decision_read(cycle, period)
     if not levels:
         raise MeasurementError(f"slice {name}: no conversion in the table")
+    if count is not None and len(levels) < count:
+        raise MeasurementError(f"slice {name}: {len(levels)} of {count} conversions in the table")
     return levels, decisions, overdrives
 
 
-def measure_table(path, period=PERIOD, names=tuple(timing.SLICE_NAMES)):
-    """Threshold error (mV) and gain of each named slice, None where it never flips."""
+def measure_table(path, period=PERIOD, names=tuple(timing.SLICE_NAMES), first=timing.START_CYCLES):
+    """Threshold error (mV) and gain of each named slice, None where it never flips.
+
+    The staircase starts at cycle first and runs to the end of the table.
+    """
     columns = read_table(path)
     results = {}
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
         if name not in names:
             continue
         try:
-            levels, decisions, overdrives = slice_record(columns, name, period)
+            levels, decisions, overdrives = slice_record(columns, name, period, first)
             error = find_flip(levels, decisions) - nominal
             gain = fit_slope(levels, overdrives)
         except MeasurementError as problem:
@@ -174,15 +186,15 @@ def measure_table(path, period=PERIOD, names=tuple(timing.SLICE_NAMES)):
     return results
 
 
-def check_passes(coarse_path, results, period=PERIOD):
+def check_passes(path, results, period=PERIOD):
     """Drop a fine result that lies outside the bracket of its coarse pass."""
-    columns = read_table(coarse_path)
+    columns = read_table(path)
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
         result = results.get(name)
         if result is None or result["error_mv"] is None:
             continue
         try:
-            levels, decisions, _ = slice_record(columns, name, period)
+            levels, decisions, _ = slice_record(columns, name, period, count=COARSE_COUNT)
             coarse = find_flip(levels, decisions) - nominal
         except MeasurementError as problem:
             print(f"slice {name}: coarse pass: {problem}", file=sys.stderr)
@@ -196,9 +208,10 @@ def check_passes(coarse_path, results, period=PERIOD):
 
 
 def post(directory):
-    """Print the figures of a two-pass thresholds run."""
-    results = measure_table(os.path.join(directory, "thresholds.dat"))
-    check_passes(os.path.join(directory, "thresholds_coarse.dat"), results)
+    """Print the figures of a two-pass thresholds run, both passes in one table."""
+    path = os.path.join(directory, "thresholds.dat")
+    results = measure_table(path, first=timing.START_CYCLES + COARSE_COUNT)
+    check_passes(path, results)
     for name, result in results.items():
         if result["gain"] is not None:
             print(f"gain_{name} = {result['gain']:.4f}")

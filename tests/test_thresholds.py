@@ -77,8 +77,12 @@ def test_summary_sigma_is_the_sample_deviation():
     assert figures["high"] == pytest.approx(2.5 + 3 * 1.2909944)
 
 
-def write_table(path, offsets_mv, gain=5.0, swap=None, levels_of=staircase_levels_mv):
-    """A staircase record in wrdata's layout with known slice offsets."""
+def write_table(path, offsets_mv, gain=5.0, swap=None, levels_of=staircase_levels_mv,
+                later_offsets_mv=None, split=None):
+    """A staircase record in wrdata's layout with known slice offsets.
+
+    From conversion split on, later_offsets_mv replaces offsets_mv.
+    """
     period = thresholds.PERIOD
     count = len(levels_of(0.0))
     names = ["vdd", "phi3"] + [f"{kind}_{name}" for name in timing.SLICE_NAMES for kind in ("t", "vin", "od")]
@@ -96,7 +100,10 @@ def write_table(path, offsets_mv, gain=5.0, swap=None, levels_of=staircase_level
         for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
             levels = levels_of(nominal)
             level = levels[cycle - first]
-            threshold = nominal + offsets_mv[name]
+            offsets = offsets_mv
+            if split is not None and decided - first >= split:
+                offsets = later_offsets_mv
+            threshold = nominal + offsets[name]
             high = levels[decided - first] > threshold
             if swap == name:
                 high = not high
@@ -119,26 +126,26 @@ def test_table_gives_each_slice_error_and_gain(tmp_path):
 
 
 def write_two_passes(folder, offsets_mv, swap=None, fine_offsets_mv=None, window_offsets_mv=None):
-    """Coarse and fine records of a two-pass run, the fine levels chosen as the bench chooses them.
+    """A two-pass record in one table, the fine levels chosen as the bench chooses them.
 
     fine_offsets_mv moves a slice's threshold in the fine pass and its window with it, as a
     wrong window choice in the deck would.
     """
-    write_table(folder / "thresholds_coarse.dat", offsets_mv, swap=swap, levels_of=coarse_levels_mv)
     fine = dict(offsets_mv, **(fine_offsets_mv or {}))
     window = fine if window_offsets_mv is None else window_offsets_mv
-    windows = {}
+    records = {}
     for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
         coarse = coarse_levels_mv(nominal)
-        decisions = decide(coarse, nominal + window[name])
-        windows[nominal] = fine_levels_mv(coarse, decisions) if 1 in decisions else staircase_levels_mv(nominal)
-    write_table(folder / "thresholds.dat", fine, swap=swap, levels_of=lambda nominal: windows[nominal])
+        known = decide(coarse, nominal + window[name])[:-1]
+        records[nominal] = coarse + fine_levels_mv(coarse, known)
+    write_table(folder / "thresholds.dat", offsets_mv, swap=swap, levels_of=lambda nominal: records[nominal],
+                later_offsets_mv=fine, split=thresholds.COARSE_COUNT)
 
 
 def test_fine_levels_bracket_the_coarse_flip():
     coarse = coarse_levels_mv(24.0)
     assert coarse == pytest.approx([19.5, 21.0, 22.5, 24.0, 25.5, 27.0, 28.5])
-    fine = fine_levels_mv(coarse, decide(coarse, 25.3))
+    fine = fine_levels_mv(coarse, decide(coarse, 25.3)[:-1])
     assert fine[0] == pytest.approx(23.75)
     assert fine[-1] == pytest.approx(25.75)
     assert len(fine) == 9
@@ -147,17 +154,40 @@ def test_fine_levels_bracket_the_coarse_flip():
 
 def test_fine_levels_follow_a_negative_offset():
     coarse = coarse_levels_mv(-8.0)
-    fine = fine_levels_mv(coarse, decide(coarse, -8.0 - 2.6))
+    fine = fine_levels_mv(coarse, decide(coarse, -8.0 - 2.6)[:-1])
     assert fine[0] == pytest.approx(-11.25)
     assert find_flip(fine, decide(fine, -10.6)) - (-8.0) == pytest.approx(-2.625)
 
 
-def test_coarse_pass_that_never_flips_has_no_window():
+def test_coarse_pass_undecided_so_far_takes_the_top_window():
     coarse = coarse_levels_mv(0.0)
-    with pytest.raises(MeasurementError, match="never flips"):
+    fine = fine_levels_mv(coarse, [0] * (len(coarse) - 1))
+    assert fine[0] == pytest.approx(2.75)
+    assert fine[-1] == pytest.approx(4.75)
+    with pytest.raises(MeasurementError, match="every coarse level but the last"):
         fine_levels_mv(coarse, [0] * len(coarse))
-    with pytest.raises(MeasurementError, match="differ"):
+    with pytest.raises(MeasurementError, match="every coarse level but the last"):
         fine_levels_mv(coarse, [0, 1])
+
+
+def test_window_follows_the_count_of_low_decisions():
+    coarse = coarse_levels_mv(8.0)
+    bubbled = [0, 0, 1, 0, 1, 1]
+    assert fine_levels_mv(coarse, bubbled)[0] == pytest.approx(coarse[3] - 1.75)
+    assert find_flip(coarse, bubbled + [1]) == pytest.approx(0.5 * (coarse[2] + coarse[3]))
+
+
+def test_slice_beyond_the_span_gives_no_figure(tmp_path, capsys):
+    offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
+    offsets["p2"] = 5.2
+    offsets["m2"] = -5.2
+    write_two_passes(tmp_path, offsets)
+    thresholds.post(str(tmp_path))
+    captured = capsys.readouterr()
+    assert "err_p1_mv = 0.3750" in captured.out
+    assert "err_p2_mv" not in captured.out
+    assert "err_m2_mv" not in captured.out
+    assert "never flips" in captured.err
 
 
 def test_two_passes_give_each_slice_error(tmp_path, capsys):
@@ -192,7 +222,7 @@ def test_flip_on_a_coarse_level_is_kept_within_the_margin(tmp_path, capsys):
 def test_check_keeps_a_flip_at_the_window_edge_despite_rounding(tmp_path):
     offsets = dict.fromkeys(timing.SLICE_NAMES, 0.3)
     offsets["z0"] = 0.01
-    path = tmp_path / "thresholds_coarse.dat"
+    path = tmp_path / "thresholds.dat"
     write_table(path, offsets, levels_of=coarse_levels_mv)
     results = {"z0": {"error_mv": -0.125 - 4e-8, "gain": 5.0}, "p1": {"error_mv": 1.625 + 4e-8, "gain": 5.0}}
     checked = thresholds.check_passes(str(path), results)
@@ -200,10 +230,21 @@ def test_check_keeps_a_flip_at_the_window_edge_despite_rounding(tmp_path):
     assert checked["p1"]["error_mv"] == pytest.approx(1.625)
 
 
-def test_two_pass_post_needs_the_coarse_record(tmp_path):
-    write_table(tmp_path / "thresholds.dat", dict.fromkeys(timing.SLICE_NAMES, 0.0))
-    with pytest.raises(WaveformError, match="no such file"):
-        thresholds.post(str(tmp_path))
+def test_record_without_its_fine_pass_gives_no_figure(tmp_path, capsys):
+    write_table(tmp_path / "thresholds.dat", dict.fromkeys(timing.SLICE_NAMES, 0.0), levels_of=coarse_levels_mv)
+    thresholds.post(str(tmp_path))
+    captured = capsys.readouterr()
+    assert "err_" not in captured.out
+    assert "no conversion" in captured.err
+
+
+def test_record_cut_inside_the_coarse_pass_gives_no_figure(tmp_path, capsys):
+    path = tmp_path / "thresholds.dat"
+    write_two_passes(tmp_path, dict.fromkeys(timing.SLICE_NAMES, 0.3))
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[:int(150e-9 / timing.GRID)]) + "\n")
+    thresholds.post(str(tmp_path))
+    assert "err_" not in capsys.readouterr().out
 
 
 def test_post_prints_no_error_for_a_swapped_slice(tmp_path, capsys):
@@ -254,3 +295,29 @@ def test_slice_alone_reads_its_own_columns(tmp_path, capsys):
 def test_slice_without_its_table_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such file"):
         thresholds.post_slice(str(tmp_path))
+
+
+def deck_constants():
+    root = os.path.dirname(CASES)
+    include = open(os.path.join(root, "..", "benches", "stimulus", "thresholds.inc")).read()
+    values = {}
+    for line in include.splitlines():
+        if line.startswith(".csparam"):
+            for pair in line.split()[1:]:
+                key, value = pair.split("=")
+                values[key] = float(value.rstrip("n")) * (1e-9 if value.endswith("n") else 1.0)
+    deck = open(os.path.join(root, "..", "benches", "thresholds.sp")).read()
+    return values, deck
+
+
+def test_deck_places_each_window_as_fine_levels_does():
+    values, deck = deck_constants()
+    for name, nominal in zip(timing.SLICE_NAMES, timing.THRESHOLDS_MV):
+        line = next(line for line in deck.splitlines() if line.startswith(f"let start_{name} = "))
+        expression = line.split("=", 1)[1]
+        coarse = coarse_levels_mv(nominal)
+        for zeros in range(len(coarse)):
+            known = [0] * zeros + [1] * (len(coarse) - 1 - zeros)
+            start = eval(expression, {}, dict(values, **{f"zeros_{name}": zeros}))
+            assert 1e3 * start == pytest.approx(fine_levels_mv(coarse, known)[0])
+        assert f"alter @eoffset_{name}[gain] = $&start_{name}" in deck
