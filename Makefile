@@ -15,6 +15,7 @@ build: stimulus rtl layout
 
 # Regenerate the bench staircases and fail if the committed ones differ
 stimulus:
+	rm -rf build/stimulus
 	$(PYTHON) -m seavane.stimulus build/stimulus
 	diff -r build/stimulus benches/stimulus
 

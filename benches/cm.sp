@@ -2,8 +2,7 @@ Seavane threshold shift over input common mode
 
 .include $ROOT/spice/slice.sp
 .include $ROOT/spice/seavane.sp
-* A shorter staircase than the thresholds bench, because only the shift is measured
-.include $ROOT/benches/stimulus/cm.inc
+.include $ROOT/benches/stimulus/thresholds.inc
 
 .param cm=0.6 period=20n
 .include $ROOT/benches/fixture.inc
@@ -13,14 +12,68 @@ Seavane threshold shift over input common mode
 .tran 0.25n {tstop}
 
 .control
-* Run the staircase at each input common mode, references fixed
+* Find the thresholds at each input common mode, references fixed, as the thresholds bench does
 set wr_singlescale
 set wr_vecnames
+let pass = 0
 foreach level 0.45 0.60 0.75
   alterparam cm = $level
   reset
+  let pass = pass + 1
+
+* Run the coarse levels and stop once all but the last are decided
   save v(vdd) v(xdut.phi3) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(srcp_m3) v(srcn_m3) v(xdut.xs_m3.outp) v(xdut.xs_m3.outn) v(srcp_m2) v(srcn_m2) v(xdut.xs_m2.outp) v(xdut.xs_m2.outn) v(srcp_m1) v(srcn_m1) v(xdut.xs_m1.outp) v(xdut.xs_m1.outn) v(srcp_z0) v(srcn_z0) v(xdut.xs_z0.outp) v(xdut.xs_z0.outn) v(srcp_p1) v(srcn_p1) v(xdut.xs_p1.outp) v(xdut.xs_p1.outn) v(srcp_p2) v(srcn_p2) v(xdut.xs_p2.outp) v(xdut.xs_p2.outn) v(srcp_p3) v(srcn_p3) v(xdut.xs_p3.outp) v(xdut.xs_p3.outn)
-  run
+  stop when time > $&fine_decide
+  tran 0.25n $&fine_stop
+
+* Count each slice's coarse levels that decided 0 so far
+  let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+  let zeros_m3 = 0
+  let zeros_m2 = 0
+  let zeros_m1 = 0
+  let zeros_z0 = 0
+  let zeros_p1 = 0
+  let zeros_p2 = 0
+  let zeros_p3 = 0
+  let cycle = start_cycles
+  while cycle < start_cycles + coarse_count - 1
+    let read = clock_delay + (cycle + 1.45) * period
+    meas tran m3_$&pass$&cycle find v(t0) at=$&read
+    meas tran m2_$&pass$&cycle find v(t1) at=$&read
+    meas tran m1_$&pass$&cycle find v(t2) at=$&read
+    meas tran z0_$&pass$&cycle find v(t3) at=$&read
+    meas tran p1_$&pass$&cycle find v(t4) at=$&read
+    meas tran p2_$&pass$&cycle find v(t5) at=$&read
+    meas tran p3_$&pass$&cycle find v(t6) at=$&read
+    let zeros_m3 = zeros_m3 + (m3_$&pass$&cycle lt half)
+    let zeros_m2 = zeros_m2 + (m2_$&pass$&cycle lt half)
+    let zeros_m1 = zeros_m1 + (m1_$&pass$&cycle lt half)
+    let zeros_z0 = zeros_z0 + (z0_$&pass$&cycle lt half)
+    let zeros_p1 = zeros_p1 + (p1_$&pass$&cycle lt half)
+    let zeros_p2 = zeros_p2 + (p2_$&pass$&cycle lt half)
+    let zeros_p3 = zeros_p3 + (p3_$&pass$&cycle lt half)
+    let cycle = cycle + 1
+  end
+
+* Start each fine window a coarse step and a margin below the first level above the flip
+  let start_m3 = nominal_m3 + coarse_first + (zeros_m3 - 1) * coarse_step - fine_margin
+  alter @eoffset_m3[gain] = $&start_m3
+  let start_m2 = nominal_m2 + coarse_first + (zeros_m2 - 1) * coarse_step - fine_margin
+  alter @eoffset_m2[gain] = $&start_m2
+  let start_m1 = nominal_m1 + coarse_first + (zeros_m1 - 1) * coarse_step - fine_margin
+  alter @eoffset_m1[gain] = $&start_m1
+  let start_z0 = nominal_z0 + coarse_first + (zeros_z0 - 1) * coarse_step - fine_margin
+  alter @eoffset_z0[gain] = $&start_z0
+  let start_p1 = nominal_p1 + coarse_first + (zeros_p1 - 1) * coarse_step - fine_margin
+  alter @eoffset_p1[gain] = $&start_p1
+  let start_p2 = nominal_p2 + coarse_first + (zeros_p2 - 1) * coarse_step - fine_margin
+  alter @eoffset_p2[gain] = $&start_p2
+  let start_p3 = nominal_p3 + coarse_first + (zeros_p3 - 1) * coarse_step - fine_margin
+  alter @eoffset_p3[gain] = $&start_p3
+
+* Resolve each flip on its fine levels, in the same transient
+  delete all
+  resume
   linearize
   let vdd = v(vdd)
   let phi3 = v(xdut.phi3)

@@ -348,6 +348,11 @@ Thresholds found in two passes
    input), inside the 0.25 mV margin below the bracket that holds it. A run
    at tt took 156 s against 181 s.
 
+   The common-mode bench finds its thresholds the same way at each of its
+   three common modes, in place of a single staircase of 21 levels over
+   +/-2.5 mV (57 cycles in place of 72). At tt its 21 errors were the same
+   as with the single staircase, and the shift stayed 0.5 mV.
+
 Drawn slice
 -----------
 

@@ -4,7 +4,7 @@ import os
 import sys
 
 from seavane import timing
-from seavane.thresholds import (CM_SPAN_MV, COARSE_STEP_MV, FINE_MARGIN_MV, MODEL_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV,
+from seavane.thresholds import (COARSE_STEP_MV, FINE_MARGIN_MV, MODEL_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV,
                                 STAIRCASE_STEP_MV, coarse_levels_mv, fine_count, staircase_levels_mv)
 
 RAMP_MV = list(range(-34, 35))
@@ -100,7 +100,6 @@ def channel_include(levels_mv, period):
 
 INCLUDES = {
     "thresholds.inc": two_pass_include,
-    "cm.inc": lambda: thresholds_include(CM_SPAN_MV),
     "model_staircase.inc": lambda: thresholds_include(MODEL_SPAN_MV),
     "slice.inc": lambda: thresholds_include(STAIRCASE_SPAN_MV, names=("p3",)),
     "ramp.inc": lambda: channel_include(RAMP_MV, 20e-9),

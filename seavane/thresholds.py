@@ -10,7 +10,6 @@ from seavane import timing
 from seavane.waveform import WaveformError, read_table, run_directory, sample
 
 STAIRCASE_SPAN_MV = 4.5
-CM_SPAN_MV = 2.5
 MODEL_SPAN_MV = 1.5
 STAIRCASE_STEP_MV = 0.25
 PERIOD = 20e-9
@@ -232,7 +231,8 @@ def post_cm(directory, levels=("0.45", "0.60", "0.75")):
     """Print the largest threshold movement over input common mode."""
     errors = {}
     for level in levels:
-        errors[level] = measure_table(os.path.join(directory, f"cm_{level}"))
+        path = os.path.join(directory, f"cm_{level}")
+        errors[level] = check_passes(path, measure_table(path, first=timing.START_CYCLES + COARSE_COUNT))
     shifts = []
     for name in timing.SLICE_NAMES:
         values = [errors[level][name]["error_mv"] for level in levels]

@@ -321,3 +321,23 @@ def test_deck_places_each_window_as_fine_levels_does():
             start = eval(expression, {}, dict(values, **{f"zeros_{name}": zeros}))
             assert 1e3 * start == pytest.approx(fine_levels_mv(coarse, known)[0])
         assert f"alter @eoffset_{name}[gain] = $&start_{name}" in deck
+
+
+def test_common_mode_shift_is_the_largest_range_over_the_levels(tmp_path, capsys):
+    base = dict(zip(timing.SLICE_NAMES, [0.3, -0.2, 0.1, 0.0, 0.4, -0.6, 1.1]))
+    for level, move in (("0.45", -0.5), ("0.60", 0.0), ("0.75", 0.25)):
+        offsets = dict(base)
+        offsets["p2"] += move
+        write_two_passes(tmp_path, offsets)
+        (tmp_path / "thresholds.dat").rename(tmp_path / f"cm_{level}")
+    thresholds.post_cm(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "shift_mv = 0.7500" in printed
+    assert "slice p2 error at common modes 0.45, 0.60, 0.75: -1.125 -0.625 -0.375 mV" in printed
+
+
+def test_common_mode_shift_needs_every_level(tmp_path):
+    write_two_passes(tmp_path, dict.fromkeys(timing.SLICE_NAMES, 0.0))
+    (tmp_path / "thresholds.dat").rename(tmp_path / "cm_0.45")
+    with pytest.raises(WaveformError, match="no such file"):
+        thresholds.post_cm(str(tmp_path))
