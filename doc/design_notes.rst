@@ -409,69 +409,107 @@ CI time
 
 The table gives the core-seconds of each bench in the channel's sign-off, the
 time from a run's deck to its last file summed over its runs, and for the
-command benches the ngspice time that they print or the flow's time on its
-two cores. It was measured in the clean-clone ``.ci/run`` of commit 79e06c4,
-whose circuit and benches are those of commit 8db1c07 but for the order of
-the benches and the tolerance of the thresholds post (below).
+command benches the time of their decks or the flow's time on its two cores.
+It was measured in the clean-clone ``.ci/run`` of commit b94ce11, beside the
+clean-clone CI of commit 79e06c4 before the changes below.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-seconds
+     - Core-seconds, CI of b94ce11
+     - Core-seconds, CI of 79e06c4
    * - thresholds (two passes)
      - 80
+     - 16,993
      - 16,734
    * - ramp
      - 4
+     - 2,621
      - 4,394
-   * - ramp100
-     - 4
-     - 3,386
    * - cm
      - 4
+     - 2,084
      - 2,474
+   * - ramp100
+     - 4
+     - 2,034
+     - 3,386
    * - model
      - 4
+     - 1,227
      - 1,033
    * - memory
      - 4
+     - 667
      - 649
-   * - model_budget
-     - 4
-     - 634
    * - switches
      - 4
+     - 612
      - 615
+   * - model_budget
+     - 4
+     - 560
+     - 634
    * - latch_offset
      - 20
+     - 405
      - 357
    * - preamp, clkgen, noise, latch, stability
      - 21
+     - 615
      - 522
    * - encoder_flow, encoder_bench, encoder_reset
      - 3
+     - about 220
      - about 190
    * - total
-     - 
+     -
+     - about 28,000
      - about 31,000
 
-That CI took 4,367 s (72.8 minutes): 3,940 s in the channel's spec stage,
-285 s for its three planted faults run side by side, and the drawn slice's
-configuration in about 2 minutes. With one core-second a second on each of
-eight cores the spec stage would take 3,870 s, so the cores were kept busy,
-and the 60 minutes aimed at is missed by the work itself. The thresholds
-runs took 26,637 core-seconds in the CI of b264f20 with one staircase of 37
-steps and 16,734 with the two passes. In that CI the four ramp and four ramp100
-runs, about 20 minutes each, started only after the thresholds runs. Listing
-their benches first in the configuration (commit 8db1c07) did not change
-that: in both CIs the runs started in the order of the rows, and the
-threshold rows come first in the locked limits. The clean-clone CI of commit 8db1c07 took
-4,771 s (79.5 minutes), its threshold runs 18,761 core-seconds. The layout fault is
-aimed at LVS, which takes seconds, the logic fault at the encoder's
-testbench, and the model fault at the model_budget bench, which skips the
-model's staircase.
+The CI of commit b94ce11 took 3,873 s (64.6 minutes): 24 s to install,
+build and test, 3,570 s in the channel's spec stage and 285 s for its three
+planted faults. The drawn slice's configuration ran beside the channel's from
+the start and ended within its spec stage (its slice runs took 257 s). The
+spec stage kept 7.85 cores busy, so it is bound by its work, and the
+60 minutes aimed at are missed by 4.6 minutes. The fault stage runs each
+fault's four corners two at a time, so the switches and model_budget faults
+take two rounds of about 140 s each. The CI of commit d963905, with the first
+two changes below and the configurations one after the other, took 3,951 s
+(65.9 minutes). The CIs of commits 79e06c4 and 8db1c07 took 72.8 and 79.5
+minutes, with the same circuit and benches, their thresholds runs 16,734 and
+18,761 core-seconds, so the machine's spread from one CI to the next is
+about 10 percent.
+
+Three changes brought the CI from 79.5 to 64.6 minutes:
+
+* The ramp benches took about twice a thresholds run's time a cycle (300 ns
+  at tt gave 6,342 timepoints with the encoder and 3,194 without). ngspice
+  sets trtol to 1 in place of 7 when a netlist holds any XSPICE instance,
+  and prints "Reducing trtol to 1 for xspice 'A' devices", so even one
+  adc_bridge on RST_N doubled the timepoints. The ramp decks set
+  xtrtol = 7, so the channel runs at the same trtol as in every other bench,
+  with the encoder still in d_cosim. At tt 100 ns took 1,069 timepoints
+  against 2,101, and the whole ramp gave 0 code errors, 0 missing codes and
+  0.907 mW (0.909 mW in the CI of 8db1c07, a 0.2 percent change from the
+  coarser time steps). The 100 MS/s ramp at tt still misses its 7 codes.
+* The thresholds bench runs its two passes in one transient (Thresholds
+  found in two passes, above): a run at tt alone took 156 s against 181 s.
+  In the CIs the thresholds runs took 16,352 (commit d963905) and 16,993
+  core-seconds (commit b94ce11, with the drawn slice's runs beside them),
+  within the spread of the CIs before, so the saving does not show there.
+  The common-mode bench finds its thresholds the same way (2,084 against
+  2,635 core-seconds in the CI of d963905).
+* CI signs off the two configurations side by side.
+
+The layout fault is aimed at LVS, which takes seconds, the logic fault at the
+encoder's testbench, and the model fault at the model_budget bench, which
+skips the model's staircase. The runs start in the order of the rows, and
+the threshold rows come first in the locked limits, so the ramp runs start
+only after the thresholds runs. Listing their benches first in the
+configuration (commit 8db1c07) did not change that.
 
 A thresholds post in the CI of 79e06c4 gave no figure for the 0 mV slice of
 mismatch sample 18 at tt. Its coarse pass decided 0 at 0 mV and 1 at
@@ -483,20 +521,22 @@ fine window (1.0 mV from the bracket's centre), which is what the window's
 0.25 mV margin is for, and still refuses a window moved by a coarse step.
 The single staircase of the CI of b264f20 gave -0.125 mV for that sample.
 
-Two ways to make the channel's runs cheaper were measured and not taken.
-Merging the extracted fingers of each device into one device of ng fingers
-(latch from 46 to 23 devices, slice from 100 to 48) cut a nominal thresholds
-run at tt from 183 to 140 s, but the kit's PSP model gives a device of ten
-fingers 9 percent less gate capacitance (75.9 against 83.1 fF for 10 x 2 um
-at L = 0.5 um, 0.55 V) than ten separate fingers, and the +24 mV slice's
-threshold moved by one step. The lighter load would flatter the overdrive's
-settling, so the extraction stays finger by finger. The ramp benches took about twice a thresholds run's time a cycle
-(300 ns at tt gave 6,342 timepoints with the encoder and 3,194 without).
-ngspice sets trtol to 1 in place of 7 when a netlist holds any XSPICE
-instance, and prints "Reducing trtol to 1 for xspice 'A' devices"; even one
-adc_bridge on RST_N doubled the timepoints. The ramp decks set xtrtol = 7,
-so the channel runs at the same trtol as in every other bench, with the
-encoder still in d_cosim. At tt, 100 ns took 1,069 timepoints against 2,101,
-and the whole ramp gave 0 code errors, 0 missing codes and 0.907 mW (0.909 mW
-in the CI of 8db1c07, a 0.2 percent change from the coarser time steps). The
-100 MS/s ramp at tt still misses its 7 codes.
+These ways to make the channel's runs cheaper were measured and not taken:
+
+* chgtol = 1e-13 in place of ngspice's 1e-14 halved a nominal thresholds
+  run's timepoints at tt (1,274 against 2,239 in the coarse pass) but moved
+  the latch inputs by up to 10 mV, and two slices' flips went the wrong way.
+* trtol = 10 for every bench cut a nominal thresholds run at tt by 13
+  percent with the same flips, but the latch input of the last fine level
+  moved by up to 0.53 mV (0.05 mV in the others), and it would loosen the
+  accuracy of every row.
+* Two start-up cycles in place of three: at ss_cold the latch input still
+  moved by 1.7 mV (0.25 mV at the input) from the third cycle to the fourth
+  at the same level, so three stay.
+* Merging the extracted fingers of each device into one device of ng fingers
+  (latch from 46 to 23 devices, slice from 100 to 48) cut a nominal thresholds
+  run at tt from 183 to 140 s, but the kit's PSP model gives a device of ten
+  fingers 9 percent less gate capacitance (75.9 against 83.1 fF for 10 x 2 um
+  at L = 0.5 um, 0.55 V) than ten separate fingers, and the +24 mV slice's
+  threshold moved by one step. The lighter load would flatter the overdrive's
+  settling, so the extraction stays finger by finger.

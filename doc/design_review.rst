@@ -179,8 +179,11 @@ channel as first built, with measurements of its runs.
        bring it near its 120-minute limit. The README's test command needed
        pytest, which a fresh machine lacks.
      - medium
-     - A span of +/-4.5 mV for the thresholds staircase and +/-2.5 mV for the
-       common-mode bench, a table of core-seconds for every bench in the
-       design notes, the layout fault aimed at LVS, and ``make test`` making
-       its own environment.
-     - the recorded wall time of a clean-clone ``.ci/run``
+     - The thresholds and common-mode benches find each flip with a coarse
+       pass over +/-4.5 mV and a fine pass of 0.25 mV steps in one
+       transient, the ramp benches run at the other benches' trtol, the two
+       configurations are signed off side by side, a table of core-seconds
+       for every bench is in the design notes, the layout fault is aimed at
+       LVS, and ``make test`` makes its own environment. A clean-clone CI now
+       takes 64.6 minutes, still over the 60 aimed at.
+     - the recorded wall time of a clean-clone ``.ci/run`` (CI of b94ce11)
