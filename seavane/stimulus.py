@@ -4,7 +4,7 @@ import os
 import sys
 
 from seavane import timing
-from seavane.thresholds import (COARSE_STEP_MV, FINE_MARGIN_MV, MODEL_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV,
+from seavane.thresholds import (COARSE_COUNT, COARSE_STEP_MV, FINE_MARGIN_MV, MODEL_SPAN_MV, PERIOD, STAIRCASE_SPAN_MV,
                                 STAIRCASE_STEP_MV, coarse_levels_mv, fine_count, staircase_levels_mv)
 
 RAMP_MV = list(range(-34, 35))
@@ -70,9 +70,8 @@ def two_pass_include():
     when all but the last are decided, sets each slice's fine window, and resumes
     into the fine steps, so the second pass needs no start-up cycles of its own.
     """
-    coarse_count = len(coarse_levels_mv(0.0))
     fine_steps = [index * STAIRCASE_STEP_MV for index in range(fine_count())]
-    first_fine = timing.START_CYCLES + coarse_count
+    first_fine = timing.START_CYCLES + COARSE_COUNT
     fine_start = timing.level_change(first_fine, PERIOD)
     decide = timing.decision_read(first_fine - 2, PERIOD) + 1e-9
     stop = timing.decision_read(first_fine + fine_count() - 1, PERIOD) + 1e-9
@@ -85,7 +84,7 @@ def two_pass_include():
     text += f".param tstop={stop * 1e9:.1f}n\n"
     text += (f".csparam fine_decide={decide * 1e9:.1f}n fine_stop={stop * 1e9:.1f}n\n"
              f".csparam clock_delay={timing.CLOCK_DELAY * 1e9:.2f}n period={PERIOD * 1e9:.1f}n "
-             f"start_cycles={timing.START_CYCLES} coarse_count={coarse_count}\n"
+             f"start_cycles={timing.START_CYCLES} coarse_count={COARSE_COUNT}\n"
              f".csparam coarse_first={-STAIRCASE_SPAN_MV * 1e-3:.6f} coarse_step={COARSE_STEP_MV * 1e-3:.6f} "
              f"fine_margin={FINE_MARGIN_MV * 1e-3:.6f}\n")
     return text
