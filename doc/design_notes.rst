@@ -339,14 +339,16 @@ Thresholds found in two passes
    VCVS that adds the fine window's start to a fixed staircase of 0.25 mV
    steps. The unit step that the gain scales rises at 194.5 ns with the
    staircase's 100 ps edge, so no level moves while the transient is stopped.
-   The last coarse level (+4.5 mV) is still converted and checked by the
-   post, and a slice that has not flipped by +3 mV gets the top window. At
+   The last coarse level (4.5 mV above the nominal threshold) is still
+   converted and checked by the post, and a slice that has not flipped 3 mV
+   above its nominal threshold gets the top window. At
    the four corners (nominal, ``signoff sim ... thresholds --samples 0``)
    every slice gave the same error as with the reset between the passes. The
-   first fine level now follows the +4.5 mV coarse level in place of the
+   first fine level now follows the last coarse level in place of the
    start-up, and its latch input moved by 0.3 mV at tt (0.05 mV at the
-   input), inside the 0.25 mV margin below the bracket that holds it. A run
-   at tt took 156 s against 181 s.
+   input), inside the 0.25 mV margin below the bracket that holds it. A
+   nominal run at tt in the work tree took 156 s against 181 s, with other
+   runs beside both.
 
    The common-mode bench finds its thresholds the same way at each of its
    three common modes, in place of a single staircase of 21 levels over
