@@ -506,6 +506,36 @@ Three changes brought the CI from 79.5 to 64.6 minutes:
   2,635 core-seconds in the CI of d963905).
 * CI signs off the two configurations side by side.
 
+Both configurations then took ngspice's KLU solver in place of its default
+Sparse 1.3, with the same tolerances. ngspice's own account of a nominal
+thresholds run at tt (``rusage all``, Sparse 1.3) gave 94.4 s, of which
+82.1 s loaded the devices' equations, 6.3 s factored the matrix
+(2,980 equations) and 2.0 s solved it, over 5,459 timepoints and 22,376
+iterations; with KLU the same run at ss_hot, ss_cold and ff_cold factored in
+3.4 to 4.3 s. Alone on the machine the nominal run at tt took 94.6 s with
+Sparse 1.3 and 80.4 s with KLU; four mismatch samples at tt, run four at a
+time beside the same four on the other solver, took 100.5 to 113.3 s and
+93.4 to 98.3 s. The gain is the factor and solve time, so it is 7 to 15
+percent, not more: the device equations, which both solvers load alike, take
+nine tenths of a run. What moved, in ``signoff sim`` runs at tt of commit
+402ab82 with the option changed and nothing else:
+
+* thresholds: every decision the same; latch inputs moved by at most
+  0.026 mV (under 4 uV at the input);
+* ramp and ramp100: the same codes, power 0.906693 against 0.906697 mW and
+  1.07945 against 1.07926 mW;
+* cm: shift 0.5 mV on both; model: every parameter within 0.3 percent,
+  model.agree_mv 0.1348 against 0.1346 mV;
+* memory: residual 82.54 against 82.61 uV, but the -24 mV slice's own
+  figure 72.3 against 66.5 uV, a spread of the bench's difference of two
+  small latch inputs, not of the circuit;
+* switches.settle_uv 0.373e-6 against 0.401e-6 uV; latch, preamp, clkgen,
+  stability and the drawn slice's bench the same to five digits.
+
+ngspice runs .noise on Sparse 1.3 alone ("Noise simulation is not (yet)
+supported with 'option KLU'"), so the noise bench, which the model's noise
+deck also reads, selects Sparse 1.3 again, and its figures are unchanged.
+
 The layout fault is aimed at LVS, which takes seconds, the logic fault at the
 encoder's testbench, and the model fault at the model_budget bench, which
 skips the model's staircase. The runs start in the order of the rows, and
