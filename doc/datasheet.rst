@@ -260,7 +260,7 @@ derates, and adds a hold buffer on RST_N. Its power comes from the routed
 netlist and its parasitics, with CLKO at 50 MHz, each bit of T switching as
 it does in the ramp (one transition in 69 samples) and RST_N held high.
 
-The encoder's rows come from the clean-clone CI of commit b94ce11, like the
+The encoder's rows come from the clean-clone CI of commit 086f91d, like the
 other rows, and every one is met. The same figures came from single
 ``signoff sim`` runs of each bench on the project's tree:
 
@@ -317,7 +317,7 @@ Measured performance
 --------------------
 
 Every figure in the tables below comes from the clean-clone CI of commit
-b94ce11, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
+086f91d, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
 pending) and SIGNOFF PASS for signoff/slice_p3.toml. ``make record`` wrote
 the run's figures to doc/data and ``make datasheet`` writes the tables from
 them, so a later run refreshes them with::
@@ -361,7 +361,7 @@ each slice at each corner.
 
    Threshold error of the seven slices at the four corners: the mean of 20
    mismatch samples (dot) and mean plus and minus 3 sigma (bar) against the
-   +/-4 mV limit. Clean-clone CI of commit b94ce11, transistors, schematic
+   +/-4 mV limit. Clean-clone CI of commit 086f91d, transistors, schematic
    with the drawn +24 mV slice and the latches extracted.
 
 .. figure:: ramp_transfer.png
@@ -370,7 +370,7 @@ each slice at each corner.
    Code and flags of the whole channel with the encoder acting, for a ramp of
    1 mV a sample over +/-34 mV at 50 MS/s and tt, against the ideal
    quantiser. At +8 mV, exactly on a threshold, the channel gives code 5
-   where the ideal gives 4. Clean-clone CI of commit b94ce11, transistors,
+   where the ideal gives 4. Clean-clone CI of commit 086f91d, transistors,
    schematic with the drawn +24 mV slice and the latches extracted.
 
 Error budget
@@ -445,12 +445,12 @@ Known misses
 ------------
 
 The rows below are not met and stand in signoff/pending, unless marked as a
-stretch. Figures are from the clean-clone CI of commit b94ce11 unless another
+stretch. Figures are from the clean-clone CI of commit 086f91d unless another
 run is named.
 
 memory
    The threshold memory of a +/-34 mV sample before the input reads 507 uV at
-   ss_hot and 135 uV at ss_cold against 100 uV (83 uV at tt, 39 uV at
+   ss_hot and 132 uV at ss_cold against 100 uV (83 uV at tt, 43 uV at
    ff_cold). The phi1 loop, with a time constant of about 2.4 ns at ss_hot,
    still carries part of the last sample when PHI1 falls. A PHI1S long enough
    to clear it (61 uV) left too little time to store the preamplifier's

@@ -412,64 +412,79 @@ CI time
 The table gives the core-seconds of each bench in the channel's sign-off, the
 time from a run's deck to its last file summed over its runs, and for the
 command benches the time of their decks or the flow's time on its two cores.
-It was measured in the clean-clone ``.ci/run`` of commit b94ce11, beside the
-clean-clone CI of commit 79e06c4 before the changes below.
+It was measured in the clean-clone ``.ci/run`` of commit 086f91d, beside the
+clean-clone CI of commit b94ce11, which ran the same benches on ngspice's
+Sparse 1.3 solver and on a slower machine (both below).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Core-seconds, CI of 086f91d
      - Core-seconds, CI of b94ce11
-     - Core-seconds, CI of 79e06c4
    * - thresholds (two passes)
      - 80
+     - 8,778
      - 16,993
-     - 16,734
    * - ramp
      - 4
+     - 1,417
      - 2,621
-     - 4,394
    * - cm
      - 4
+     - 1,175
      - 2,084
-     - 2,474
    * - ramp100
      - 4
+     - 1,017
      - 2,034
-     - 3,386
    * - model
      - 4
+     - 578
      - 1,227
-     - 1,033
    * - memory
      - 4
+     - 261
      - 667
-     - 649
    * - switches
      - 4
+     - 230
      - 612
-     - 615
    * - model_budget
      - 4
+     - 255
      - 560
-     - 634
    * - latch_offset
      - 20
+     - 187
      - 405
-     - 357
    * - preamp, clkgen, noise, latch, stability
      - 21
+     - 237
      - 615
-     - 522
    * - encoder_flow, encoder_bench, encoder_reset
      - 3
+     - about 115
      - about 220
-     - about 190
    * - total
      -
+     - about 14,250
      - about 28,000
-     - about 31,000
+
+The CI of commit 086f91d took 1,950 s (32.5 minutes): 15 s to install,
+build and test, 1,811 s in the channel's spec stage, which kept 7.8 cores busy, and 124 s for its three
+planted faults, with the drawn slice's configuration beside it (its spec
+stage 133 s). Its thresholds runs took 110 s each on average against 212 s
+in the CI of commit b94ce11. KLU accounts for a small part of that (7 to 15
+percent, below); the rest is the machine. The nominal thresholds run at tt on
+Sparse 1.3 took 94.6 s alone on the machine of the CI of 086f91d and 156 s
+alone on the machine of the CI of b94ce11 (both the two-pass deck), and under
+the load of eight runs the thresholds runs of the two CIs differ by a factor
+of 1.9. The CI time is therefore not a property of the commit alone: on a
+machine as slow as that of the CI of b94ce11 this commit's CI would take an
+estimated 55 to 60 minutes (64.6 minutes less the 7 to 15 percent that KLU
+saves), at the aim rather than under it.
 
 The CI of commit b94ce11 took 3,873 s (64.6 minutes): 24 s to install,
 build and test, 3,570 s in the channel's spec stage and 285 s for its three
@@ -482,8 +497,9 @@ take two rounds of about 140 s each. The CI of commit d963905, with the first
 two changes below and the configurations one after the other, took 3,951 s
 (65.9 minutes). The CIs of commits 79e06c4 and 8db1c07 took 72.8 and 79.5
 minutes, with the same circuit and benches, their thresholds runs 16,734 and
-18,761 core-seconds, so the machine's spread from one CI to the next is
-about 10 percent.
+18,761 core-seconds, so the spread from one CI to the next on that machine
+was about 10 percent; the machine of the CI of 086f91d was 1.65 to 1.8 times
+faster (above).
 
 Three changes brought the CI from 79.5 to 64.6 minutes:
 
@@ -511,8 +527,8 @@ Sparse 1.3, with the same tolerances. ngspice's own account of a nominal
 thresholds run at tt (``rusage all``, Sparse 1.3) gave 94.4 s, of which
 82.1 s loaded the devices' equations, 6.3 s factored the matrix
 (2,980 equations) and 2.0 s solved it, over 5,459 timepoints and 22,376
-iterations; with KLU the same run at ss_hot, ss_cold and ff_cold factored in
-3.4 to 4.3 s. Alone on the machine the nominal run at tt took 94.6 s with
+iterations; on KLU the nominal runs at ss_hot, ss_cold and ff_cold factored
+in 3.4 to 4.3 s. Alone on the machine the nominal run at tt took 94.6 s with
 Sparse 1.3 and 80.4 s with KLU; four mismatch samples at tt, run four at a
 time beside the same four on the other solver, took 100.5 to 113.3 s and
 93.4 to 98.3 s. The gain is the factor and solve time, so it is 7 to 15

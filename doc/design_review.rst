@@ -182,8 +182,11 @@ channel as first built, with measurements of its runs.
      - The thresholds and common-mode benches find each flip with a coarse
        pass over +/-4.5 mV and a fine pass of 0.25 mV steps in one
        transient, the ramp benches run at the other benches' trtol, the two
-       configurations are signed off side by side, a table of core-seconds
-       for every bench is in the design notes, the layout fault is aimed at
-       LVS, and ``make test`` makes its own environment. A clean-clone CI now
-       takes 64.6 minutes, still over the 60 aimed at.
-     - the recorded wall time of a clean-clone ``.ci/run`` (CI of b94ce11)
+       configurations are signed off side by side, ngspice runs on its KLU
+       solver, a table of core-seconds for every bench is in the design
+       notes, the layout fault is aimed at LVS, and ``make test`` makes its
+       own environment. A clean-clone CI took 32.5 minutes (commit 086f91d);
+       on the slower machine of the CI of b94ce11 (64.6 minutes on Sparse
+       1.3) it would take an estimated 55 to 60 minutes.
+     - the recorded wall time of a clean-clone ``.ci/run`` (CIs of 086f91d
+       and b94ce11)

@@ -242,9 +242,10 @@ tests/faults/preamp_load_length.patch types both preamplifier loads with
 l=5.38u in place of 53.8u, and its [[fault]] entry expects the row
 model_latch_term to fail. The row's figure comes from the ``model_budget``
 bench, so the fault reruns only the block decks at each corner. In the
-clean-clone CI of commit b94ce11 the fault was caught at every corner, with
-latch_term_mv at 1.104 (tt), 1.334 (ss_hot), 0.878 (ss_cold) and 1.029 mV
-(ff_cold) against its 0.5 mV limit. In an earlier nominal model bench at tt
+clean-clone CI of commit 086f91d the fault was caught at every corner, with
+latch_term_mv at 1.118 (tt), 1.330 (ss_hot), 0.881 (ss_cold) and 1.044 mV
+(ff_cold) against its 0.5 mV limit (1.104, 1.334, 0.878 and 1.029 mV in the
+CI of commit b94ce11, on ngspice's Sparse 1.3 solver). In an earlier nominal model bench at tt
 on a copy of commit 8767808 with the patch applied, alpha A of the schematic
 slices fell from 6.73 to 1.74 while the model still agreed with the patched
 transistors within 0.305 mV. An earlier version of the fault with l=21u

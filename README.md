@@ -32,33 +32,36 @@ layout/slice.py and passes DRC and LVS. In the channel's benches that slice
 runs extracted whole and every slice's latch runs extracted; the other six
 preamplifiers, the arrays, the phase generator, the bootstrapped lines and the
 bias run as schematics. Every figure below comes from the clean-clone
-`.ci/run` of commit b94ce11 ("CI of b94ce11" in the run column), which took
-64.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/seavane.toml
+`.ci/run` of commit 086f91d ("CI of 086f91d" in the run column), which took
+32.5 minutes on 8 cores and ended SIGNOFF OPEN for signoff/seavane.toml
 (every failed row on the pending list) and SIGNOFF PASS for
-signoff/slice_p3.toml, with all four planted faults caught.
+signoff/slice_p3.toml, with all four planted faults caught. The machine of
+that run was 1.65 to 1.8 times faster than the one of the CI of b94ce11
+(64.6 minutes); on that one this commit would take an estimated 55 to
+60 minutes (doc/design_notes.rst, CI time).
 `signoff/pending` lists every row that is not met.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.18 mV (-24 mV slice) | ss_hot (tt -2.69, ss_cold -2.20, ff_cold +3.03 mV) | slice p3 and latches extracted | CI of b94ce11 | met |
-| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | CI of b94ce11, signoff/slice_p3.toml | met |
-| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 92.4 % | ss_cold | preamp schematic, latch extracted | CI of b94ce11 | met |
-| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.5 mV | tt, ss_hot, ss_cold | extracted | CI of b94ce11 | met |
-| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 166 uV | ss_hot | schematic | CI of b94ce11 | met, stretch met |
-| Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | CI of b94ce11 | met |
-| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of b94ce11 | met |
-| Ramp at 100 MS/s, codes never produced (stretch) | 0 | 7 | tt, ss_hot, ss_cold (0 at ff_cold) | extracted | CI of b94ce11 | stretch missed |
-| Power at 50 MS/s, channel without the encoder's logic, and the encoder | 1.1 mW | 0.907 mW and 22.5 to 34.4 uW, 0.941 mW at most together | tt (encoder: slow and fast Liberty corners at the ramp's activity) | extracted (encoder: routed) | CI of b94ce11 | met |
-| Phase margin of the phi1 loop, differential and common mode | 60 deg | 88.4 and 114.5 deg | ss_cold | preamp schematic | CI of b94ce11 | met |
-| Memory of a +/-34 mV sample at VIN | 100 uV | 507 uV | ss_hot (135 ss_cold, 83 tt, 39 ff_cold) | extracted | CI of b94ce11 | missed |
-| Latch offset, sigma over 20 samples | 2.5 mV | 1.39 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of b94ce11 | met |
-| Largest VGS, VGD or VDS of any switch or driver | 1.6 V | 1.52 V | ff_cold | schematic | CI of b94ce11 | met |
-| Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of b94ce11 | met |
-| PHI3 high before the latch resets | 3.5 ns | 3.70 ns | ss_cold | schematic | CI of b94ce11 | met |
-| Model against transistors, mean threshold error of each slice | 1 mV | 0.262 mV (+8 mV slice) | ss_hot (tt 0.135, ss_cold 0.167, ff_cold 0.235 mV) | model; its staircase with slice p3 and latches extracted | CI of b94ce11 | met |
-| Latch offset sigma at VIN, worst slice | 0.5 mV | 0.369 mV | ss_hot | model, from the extracted latch | CI of b94ce11 | met |
-| Encoder testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL | CI of b94ce11 | met |
-| Encoder through the stock flow: violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; setup 0.393 and 0.461 ns, hold 0.771 and 0.321 ns | slow and fast Liberty corners | routed | CI of b94ce11 | met |
+| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.18 mV (-24 mV slice) | ss_hot (tt -2.69, ss_cold -2.20, ff_cold +3.08 mV) | slice p3 and latches extracted | CI of 086f91d | met |
+| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | CI of 086f91d, signoff/slice_p3.toml | met |
+| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 92.4 % | ss_cold | preamp schematic, latch extracted | CI of 086f91d | met |
+| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.5 mV | tt, ss_hot, ss_cold | extracted | CI of 086f91d | met |
+| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 166 uV | ss_hot | schematic | CI of 086f91d | met, stretch met |
+| Latch valid after PHI3 at 1 mV | 3 ns | 2.02 ns | ss_hot | latch extracted | CI of 086f91d | met |
+| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of 086f91d | met |
+| Ramp at 100 MS/s, codes never produced (stretch) | 0 | 7 | tt, ss_hot, ss_cold (0 at ff_cold) | extracted | CI of 086f91d | stretch missed |
+| Power at 50 MS/s, channel without the encoder's logic, and the encoder | 1.1 mW | 0.907 mW and 22.5 to 34.4 uW, 0.941 mW at most together | tt (encoder: slow and fast Liberty corners at the ramp's activity) | extracted (encoder: routed) | CI of 086f91d | met |
+| Phase margin of the phi1 loop, differential and common mode | 60 deg | 88.4 and 114.5 deg | ss_cold | preamp schematic | CI of 086f91d | met |
+| Memory of a +/-34 mV sample at VIN | 100 uV | 507 uV | ss_hot (132 ss_cold, 83 tt, 43 ff_cold) | extracted | CI of 086f91d | missed |
+| Latch offset, sigma over 20 samples | 2.5 mV | 1.39 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of 086f91d | met |
+| Largest VGS, VGD or VDS of any switch or driver | 1.6 V | 1.52 V | ff_cold | schematic | CI of 086f91d | met |
+| Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of 086f91d | met |
+| PHI3 high before the latch resets | 3.5 ns | 3.70 ns | ss_cold | schematic | CI of 086f91d | met |
+| Model against transistors, mean threshold error of each slice | 1 mV | 0.262 mV (+8 mV slice) | ss_hot (tt 0.135, ss_cold 0.122, ff_cold 0.245 mV) | model; its staircase with slice p3 and latches extracted | CI of 086f91d | met |
+| Latch offset sigma at VIN, worst slice | 0.5 mV | 0.3685 mV | ss_hot | model, from the extracted latch | CI of 086f91d | met |
+| Encoder testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL | CI of 086f91d | met |
+| Encoder through the stock flow: violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; setup 0.393 and 0.461 ns, hold 0.771 and 0.321 ns | slow and fast Liberty corners | routed | CI of 086f91d | met |
 
 The extracted preamplifier, run in its own bench (`signoff sim`, work tree)
 with the 40 um latch pair, gives alpha 0.841 at ff_cold and 87 percent
