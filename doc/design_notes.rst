@@ -552,6 +552,19 @@ ngspice runs .noise on Sparse 1.3 alone ("Noise simulation is not (yet)
 supported with 'option KLU'"), so the noise bench, which the model's noise
 deck also reads, selects Sparse 1.3 again, and its figures are unchanged.
 
+With the preamplifier's extraction in all seven slices (its layout key added
+to a copy of commit d2dcc47), the nominal thresholds run at tt took 310 s on
+KLU and 269 s on Sparse 1.3, against 80 s with the six schematic
+preamplifiers. The netlist grew from 2,980 to 4,174 equations. On Sparse 1.3
+the matrix factor took 146 s in place of 6.3 s; on KLU it took 16 s, but the
+run needed 71,354 iterations over 6,409 timepoints in place of about 22,000
+over 5,500, and loading the devices took 278 s. Its thresholds were those of
+the schematic run but for the -24 mV slice (+0.625 against +0.375 mV) and
+the +16 mV slice on Sparse 1.3 (-0.375 against -0.125 mV). Why KLU needs
+three times the iterations on that netlist was not traced. At 3.4 times the
+thresholds bench's 8,778 core-seconds the CI would again pass 60 minutes,
+so the six other slices keep the schematic preamplifier.
+
 The layout fault is aimed at LVS, which takes seconds, the logic fault at the
 encoder's testbench, and the model fault at the model_budget bench, which
 skips the model's staircase. The runs start in the order of the rows, and
