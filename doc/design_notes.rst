@@ -473,9 +473,9 @@ Sparse 1.3 solver and on a slower machine (both below).
      - about 28,000
 
 The CI of commit 086f91d took 1,950 s (32.5 minutes): 15 s to install,
-build and test, 1,811 s in the channel's spec stage, which kept 7.8 cores busy, and 124 s for its three
-planted faults, with the drawn slice's configuration beside it (its spec
-stage 133 s). Its thresholds runs took 110 s each on average against 212 s
+build and test, 1,811 s in the channel's spec stage, which kept 7.8 cores
+busy, and 124 s for its three planted faults, with the drawn slice's
+configuration beside it (its spec stage 133 s). Its thresholds runs took 110 s each on average against 212 s
 in the CI of commit b94ce11. KLU accounts for a small part of that (7 to 15
 percent, below); the rest is the machine. The nominal thresholds run at tt on
 Sparse 1.3 took 94.6 s alone on the machine of the CI of 086f91d and 156 s
@@ -531,9 +531,9 @@ iterations; on KLU the nominal runs at ss_hot, ss_cold and ff_cold factored
 in 3.4 to 4.3 s. Alone on the machine the nominal run at tt took 94.6 s with
 Sparse 1.3 and 80.4 s with KLU; four mismatch samples at tt, run four at a
 time beside the same four on the other solver, took 100.5 to 113.3 s and
-93.4 to 98.3 s. The gain is the factor and solve time, so it is 7 to 15
-percent, not more: the device equations, which both solvers load alike, take
-nine tenths of a run. What moved, in ``signoff sim`` runs at tt of commit
+93.4 to 98.3 s. The gain stays at 7 to 15 percent because loading the
+devices' equations, which the solver does not change, takes nine tenths of a
+run. What moved, in ``signoff sim`` runs at tt of commit
 402ab82 with the option changed and nothing else:
 
 * thresholds: every decision the same; latch inputs moved by at most
