@@ -563,7 +563,7 @@ the schematic run but for the -24 mV slice (+0.625 against +0.375 mV) and
 the +16 mV slice on Sparse 1.3 (-0.375 against -0.125 mV). Why KLU needs
 three times the iterations on that netlist was not traced. The extracted
 preamplifier (``signoff extract signoff/slice_p3.toml preamp``) holds 22 nets
-that join nothing but coupling capacitors of 1 aF upward, each tied to ground
+that join nothing but coupling capacitors, each tied to ground
 through 1e15 Ohm by the extraction; 20 lie in one row at y = 52.26 um, where
 the layout has resistor poly under the salicide block beyond the resistors'
 upper heads. Whether these nets slow KLU was not tried. At 3.4 times the
