@@ -566,7 +566,9 @@ preamplifier (``signoff extract signoff/slice_p3.toml preamp``) holds 22 nets
 that join nothing but coupling capacitors, each tied to ground
 through 1e15 Ohm by the extraction; 20 lie in one row at y = 52.26 um, where
 the layout has resistor poly under the salicide block beyond the resistors'
-upper heads. Whether these nets slow KLU was not tried. At 3.4 times the
+upper heads. They are not the cause: a copy of the KLU run's netlist without
+them and their capacitors (in the drawn slice and the preamplifier) still
+needed 64,635 iterations over 6,221 timepoints and took 275 s. At 3.4 times the
 thresholds bench's 8,778 core-seconds the CI would again pass 60 minutes,
 so the six other slices keep the schematic preamplifier.
 
