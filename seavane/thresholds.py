@@ -206,11 +206,14 @@ def check_passes(path, results, period=PERIOD):
     return results
 
 
+def two_pass_results(path):
+    """Threshold error and gain of each slice from a table holding both passes."""
+    return check_passes(path, measure_table(path, first=timing.START_CYCLES + COARSE_COUNT))
+
+
 def post(directory):
     """Print the figures of a two-pass thresholds run, both passes in one table."""
-    path = os.path.join(directory, "thresholds.dat")
-    results = measure_table(path, first=timing.START_CYCLES + COARSE_COUNT)
-    check_passes(path, results)
+    results = two_pass_results(os.path.join(directory, "thresholds.dat"))
     for name, result in results.items():
         if result["gain"] is not None:
             print(f"gain_{name} = {result['gain']:.4f}")
@@ -231,8 +234,7 @@ def post_cm(directory, levels=("0.45", "0.60", "0.75")):
     """Print the largest threshold movement over input common mode."""
     errors = {}
     for level in levels:
-        path = os.path.join(directory, f"cm_{level}")
-        errors[level] = check_passes(path, measure_table(path, first=timing.START_CYCLES + COARSE_COUNT))
+        errors[level] = two_pass_results(os.path.join(directory, f"cm_{level}"))
     shifts = []
     for name in timing.SLICE_NAMES:
         values = [errors[level][name]["error_mv"] for level in levels]

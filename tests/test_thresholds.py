@@ -306,7 +306,7 @@ def deck_constants():
             for pair in line.split()[1:]:
                 key, value = pair.split("=")
                 values[key] = float(value.rstrip("n")) * (1e-9 if value.endswith("n") else 1.0)
-    deck = open(os.path.join(root, "..", "benches", "thresholds.sp")).read()
+    deck = open(os.path.join(root, "..", "benches", "two_pass.inc")).read()
     return values, deck
 
 
