@@ -135,7 +135,7 @@ in build/plotenv. The linearity plot reads build/linearity/linearity.csv from
 | spice/ | one block a file; slice.sp and seavane.sp are the levels above the leaves |
 | layout/ | the layout script of the latch, the preamplifier and the +24 mV slice, and its picture |
 | rtl/ | the encoder |
-| benches/ | ngspice decks, their fixture and the generated staircases |
+| benches/ | ngspice decks, their fixture, the two-pass control lines that the thresholds and common-mode decks share, and the generated staircases |
 | seavane/ | threshold measurement, ramp check, stimulus generator, threshold model and its DNL and INL, and the datasheet's recorder, tables and plots |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
