@@ -484,7 +484,10 @@ the load of eight runs the thresholds runs of the two CIs differ by a factor
 of 1.9. The CI time is therefore not a property of the commit alone: on a
 machine as slow as that of the CI of b94ce11 this commit's CI would take an
 estimated 55 to 60 minutes (64.6 minutes less the 7 to 15 percent that KLU
-saves), at the aim rather than under it.
+saves), at the aim rather than under it. The CI of commit 0fc61a5, in which
+the thresholds and common-mode benches share their two-pass control lines,
+gave every figure of the CI of 086f91d unchanged and took 1,873 s
+(31.2 minutes).
 
 The CI of commit b94ce11 took 3,873 s (64.6 minutes): 24 s to install,
 build and test, 3,570 s in the channel's spec stage and 285 s for its three
