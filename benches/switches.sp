@@ -291,6 +291,9 @@ end
 let stress_max = vector(1)*0
 let well_max = vector(1)*0
 let stress_case = vector(1)*0
+let channel_instants = vector(1)*0
+let channel_devices = vector(1)*0
+let raw_gb_max = vector(1)*0
 let peaks = vector(6*devices)*0
 let peak_cases = vector(6*devices)*0
 let plate_min = vector(1)*0 + 1
@@ -397,7 +400,12 @@ foreach case 1 2 3 4 5
   echo "case $case: (G - pin)/VDD least $&margin, lines G1P $&m1p G1N $&m1n G2P $&m2p G2N $&m2n V"
   set margin_$case = "$&margin"
 
-* Peak terminal voltages of every device from the first clock edge on
+* Peak terminal voltages of every device from the first clock edge on, all six pairs of the
+* kit's list. A gate more than 1.6 V from its bulk counts only at instants when the channel is
+* not inverted from end to end: over an inverted channel the oxide sees VGS and VGD, which
+* are counted in their own right. Inverted means both VGS and VGD clear the threshold by 0.1 V,
+* taking for every corner the kit's highest threshold (ss, -40 C, 100 nA W/L: 0.57 V plus
+* 0.135 V per volt of source or drain to bulk, which covers both types).
   let window = time ge 2n
   let index = 0
   while index < devices
@@ -411,10 +419,33 @@ foreach case 1 2 3 4 5
     let vs_node = v($mos[$&word])
     let word = word + 1
     let vb_node = v($mos[$&word])
+    let polarity = 1
+    foreach body vdd xb.xl1.top xb.xl2.top xb.xl3.top xb.xl4.top
+      strcmp differs $mos[$&word] $body
+      if $differs = 0
+        let polarity = -1
+      end
+    end
+    let vsb_node = polarity*(vs_node - vb_node)
+    let vdb_node = polarity*(vd_node - vb_node)
+    let vt_source = 0.57 + 0.1 + 0.135*(vsb_node + abs(vsb_node))/2
+    let vt_drain = 0.57 + 0.1 + 0.135*(vdb_node + abs(vdb_node))/2
+    let inverted = (polarity*(vg_node - vs_node) gt vt_source)*(polarity*(vg_node - vd_node) gt vt_drain)
+    let gb_node = abs(vg_node - vb_node)*window
+    let over_channel = (gb_node gt 1.6)*inverted
+    let instants = mean(over_channel)*length(over_channel)
+    if instants > 0
+      let channel_instants[0] = channel_instants + instants
+      let channel_devices[0] = channel_devices + 1
+    end
+    let raw_gb = vecmax(gb_node)
+    if raw_gb > raw_gb_max
+      let raw_gb_max[0] = raw_gb
+    end
     let now_gs = vecmax(abs(vg_node - vs_node)*window)
     let now_gd = vecmax(abs(vg_node - vd_node)*window)
     let now_ds = vecmax(abs(vd_node - vs_node)*window)
-    let now_gb = vecmax(abs(vg_node - vb_node)*window)
+    let now_gb = vecmax(gb_node*(1 - inverted))
     let now_db = vecmax(abs(vd_node - vb_node)*window)
     let now_sb = vecmax(abs(vs_node - vb_node)*window)
     let slot = 6*index
@@ -424,16 +455,13 @@ foreach case 1 2 3 4 5
         let peaks[slot] = now
         let peak_cases[slot] = $case
       end
-      let slot = slot + 1
-    end
-    foreach pair gs gd ds
-      let now = now_$pair
       if now > stress_max
         let stress_max[0] = now
         let stress_case[0] = $case
         set stress_device = $device
         set stress_pair = $pair
       end
+      let slot = slot + 1
     end
     let index = index + 1
   end
@@ -548,6 +576,7 @@ let undershoot = -(plate_min + boost_min - abs(plate_min - boost_min))/2
 if undershoot < 0
   let undershoot = 0
 end
+echo "gate to bulk at most $&raw_gb_max V, over 1.6 V only over an inverted channel at $&channel_instants device-instants (time points, $&channel_devices device-cases), counted there as VGS and VGD"
 echo "stress_device: $stress_device $stress_pair in case $&stress_case"
 echo "stress_v = $&stress_max"
 echo "boost wells (TOP) reach $&well_max V above the substrate"
