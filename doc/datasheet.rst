@@ -488,10 +488,21 @@ extracted preamplifier in its own bench (``signoff sim``, with the 40 um
 latch pair of that time) gave alpha 0.841 at ff_cold and 87 percent settled
 at ss_hot, below the 0.85 and 90 percent that the budget assumes.
 
-Note also two stresses that the rows do not judge (design notes, Phase
-generator and bootstrapped lines). At turn-off the bottom plate of each
-bootstrap capacitor falls to -0.26 V (-0.34 V at ss_cold) for about 0.2 ns
-and forward-biases the n+ regions on that node into the substrate. With the
-pins at 0.767 V, 72 device pairs see more than 1.6 V from gate to bulk or
-across a junction, at most 1.98 V at ff_cold, outside the pairs that the
-kit's 1.6 V list covers.
+The switch_stress row takes all six pairs of the kit's 1.6 V list (VGS, VGD,
+VDS, VGB, VDB and VSB) of every device in the switches bench. A gate more
+than 1.6 V from its bulk counts as its VGS and VGD at the instants when its
+channel is inverted from end to end, as for the array switches and XM4 and
+XM6 of each bootstrapped line while the line is high (up to 1.97 V at
+ff_cold). The bench prints how many device-instants it counted that way. The
+n+ regions on each line (the drain of XM8 and the source of XM11) sit in an
+isolated p-well tied to the discharge node, so no junction on the line sees
+more than 1.6 V at any corner (switches bench, schematic). Note also two
+stresses that the rows do not judge (design notes, Phase generator and
+bootstrapped lines). At turn-off the bottom plate of each bootstrap
+capacitor falls to -0.26 V (-0.34 V at ss_cold) for about 0.2 ns and
+forward-biases the n+ regions on that node into the substrate. The n-wells
+of the bootstrap PMOS devices follow the capacitor's top plate and reach
+1.97 V above the substrate at ff_cold. The kit lists no limit for a well to
+the substrate, and they are not mended, because a line that meets
+gate_margin at a 0.767 V pin and 1.32 V rises to at least 1.96 V and the
+PMOS that passes it needs its well at least as high.
