@@ -403,11 +403,11 @@ foreach case 1 2 3 4 5
   set margin_$case = "$&margin"
 
 * Peak terminal voltages of every device from the first clock edge on, all six pairs of the
-* kit's list. A gate more than 1.6 V from its bulk counts only at instants when the channel is
-* not inverted from end to end: over an inverted channel the oxide sees VGS and VGD, which
-* are counted in their own right. Inverted means both VGS and VGD clear the threshold by 0.1 V,
-* taking for every corner the kit's highest threshold (ss, -40 C, 100 nA W/L: 0.57 V plus
-* 0.135 V per volt of source or drain to bulk, which covers both types).
+* kit's list. Over an inverted channel the oxide sees VGS and VGD rather than the gate-to-bulk
+* voltage, so gate to bulk counts only at instants when the channel is not inverted from end
+* to end. Inverted means that VGS and VGD both clear the threshold by 0.1 V. The threshold is
+* the kit's highest (ss, -40 C, 100 nA W/L), taken at every corner, 0.57 V and 0.135 V more
+* per volt of source or drain to bulk, which covers both types.
   let window = time ge 2n
   let index = 0
   while index < devices
