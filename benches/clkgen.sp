@@ -20,7 +20,7 @@ RINN VINNS VINN 100
 RREFP VREFPS REFP 50
 RREFN VREFNS REFN 50
 
-XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO VDD VSS clkgen
+XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B PHI4 CLKO VDD VSS clkgen
 XB PHI1D PHI1DB PHI2D PHI2DB VINP VINN REFP REFN G1P G1N G2P G2N VDD VSS boost
 
 * Estimated loads of the seven slices (gates and wire)
@@ -30,6 +30,7 @@ CPHI1S PHI1S 0 30f
 CPHI1SB PHI1SB 0 30f
 CPHI3 PHI3 0 110f
 CPHI3B PHI3B 0 110f
+CPHI4 PHI4 0 430f
 CCLKO CLKO 0 20f
 CPHI2 PHI2 0 5f
 CPHI2B PHI2B 0 5f

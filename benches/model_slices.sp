@@ -8,7 +8,7 @@ Seavane model: slices held at their ideal thresholds
 
 * Phase generator, bootstrapped lines and bias of the channel
 xbias ibias vbn vdd 0 bias
-xclkgen clk phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b clko vdd 0 clkgen
+xclkgen clk phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b phi4 clko vdd 0 clkgen
 xboost phi1d phi1db phi2d phi2db boostp boostn refp refn g1p g1n g2p g2n vdd 0 boost
 Rboostp cm boostp 100
 Rboostn cm boostn 100
@@ -24,21 +24,21 @@ Rp_m3 srcp_m3 inp_m3 700
 Rn_m3 srcn_m3 inn_m3 700
 Rrp_m3 refp_stiff refp_m3 350
 Rrn_m3 refn_stiff refn_m3 350
-xs_m3 inp_m3 inn_m3 refp_m3 refn_m3 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t_m3 tb_m3 vdd 0 slice_m3
+xs_m3 inp_m3 inn_m3 refp_m3 refn_m3 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t_m3 tb_m3 vdd 0 slice_m3
 Ct_m3 t_m3 0 12f
 
 Rp_z0 srcp_z0 inp_z0 700
 Rn_z0 srcn_z0 inn_z0 700
 Rrp_z0 refp_stiff refp_z0 350
 Rrn_z0 refn_stiff refn_z0 350
-xs_z0 inp_z0 inn_z0 refp_z0 refn_z0 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t_z0 tb_z0 vdd 0 slice_z0
+xs_z0 inp_z0 inn_z0 refp_z0 refn_z0 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t_z0 tb_z0 vdd 0 slice_z0
 Ct_z0 t_z0 0 12f
 
 Rp_p3 srcp_p3 inp_p3 700
 Rn_p3 srcn_p3 inn_p3 700
 Rrp_p3 refp_stiff refp_p3 350
 Rrn_p3 refn_stiff refn_p3 350
-xs_p3 inp_p3 inn_p3 refp_p3 refn_p3 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t_p3 tb_p3 vdd 0 slice_p3
+xs_p3 inp_p3 inn_p3 refp_p3 refn_p3 g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t_p3 tb_p3 vdd 0 slice_p3
 Ct_p3 t_p3 0 12f
 
 * Two more 0 mV slices on the 0 mV staircase, in which the control section plants a threshold
@@ -47,14 +47,14 @@ Rp_pair srcp_z0 inp_pair 700
 Rn_pair srcn_z0 inn_pair 700
 Rrp_pair refp_stiff refp_pair 350
 Rrn_pair refn_stiff refn_pair 350
-xs_pair inp_pair inn_pair refp_pair refn_pair g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t_pair tb_pair vdd 0 slice_z0
+xs_pair inp_pair inn_pair refp_pair refn_pair g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t_pair tb_pair vdd 0 slice_z0
 Ct_pair t_pair 0 12f
 
 Rp_switch srcp_z0 inp_switch 700
 Rn_switch srcn_z0 inn_switch 700
 Rrp_switch refp_stiff refp_switch 350
 Rrn_switch refn_stiff refn_switch 350
-xs_switch inp_switch inn_switch refp_switch refn_switch g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t_switch tb_switch vdd 0 slice_z0
+xs_switch inp_switch inn_switch refp_switch refn_switch g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t_switch tb_switch vdd 0 slice_z0
 Ct_switch t_switch 0 12f
 
 * Two absent slices on the shared lines: switch gates on the bootstrapped lines, and the
@@ -73,6 +73,7 @@ Cl_phi1s phi1s 0 17f
 Cl_phi1sb phi1sb 0 43f
 Cl_phi3 phi3 0 20f
 Cl_phi3b phi3b 0 13f
+Cl_phi4 phi4 0 120f
 Cl_vbn vbn 0 0.5p
 
 * Wire loads of the channel
@@ -86,6 +87,7 @@ Cw_phi1s phi1s 0 30f
 Cw_phi1sb phi1sb 0 30f
 Cw_phi3 phi3 0 30f
 Cw_phi3b phi3b 0 30f
+Cw_phi4 phi4 0 30f
 Cw_vbn vbn 0 30f
 Cw_clko clko 0 20f
 

@@ -36,6 +36,7 @@ Vphi1s phi1s_source 0 0
 Vphi1sb phi1sb_source 0 {vdd}
 Vphi3 phi3_source 0 0
 Vphi3b phi3b_source 0 {vdd}
+Vphi4 phi4_source 0 0
 Rg1p g1p_source g1p 50
 Rg1n g1n_source g1n 50
 Rg2p g2p_source g2p 50
@@ -46,8 +47,9 @@ Rphi1s phi1s_source phi1s 50
 Rphi1sb phi1sb_source phi1sb 50
 Rphi3 phi3_source phi3 50
 Rphi3b phi3b_source phi3b 50
+Rphi4 phi4_source phi4 50
 
-xslice inp inn refp refn g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t tb vdd 0 slice_p3
+xslice inp inn refp refn g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t tb vdd 0 slice_p3
 Ct t 0 10f
 
 * Probe of the sampled charge, outside the IP: a noiseless behavioural sum

@@ -36,6 +36,10 @@ Rphi1s phi1s_source phi1s 100
 Vphi1sb phi1sb_source 0 pulse({vdd} 0 20.3n 100p 100p 2.4n 20n)
 Rphi1sb phi1sb_source phi1sb 100
 
+* Output equaliser off
+Vphi4 phi4_source 0 0
+Rphi4 phi4_source phi4 100
+
 * Latch held in reset, its input load only
 Vphi3 phi3_source 0 0
 Rphi3 phi3_source phi3 100
@@ -49,7 +53,7 @@ Xbias ibias vbn vdd 0 bias
 
 * Slice front end
 Xcapdac vinp vinn refp refn g1p g1n g2p g2n topp topn 0 capdac_z0
-Xpreamp topp topn outp outn phi1 phi1b phi1s phi1sb vbn vddp 0 preamp
+Xpreamp topp topn outp outn phi1 phi1b phi1s phi1sb phi4 vbn vddp 0 preamp
 Xlatch outn outp phi3 phi3b t tb vdd 0 latch
 
 * Estimated wire loads, as in the slice

@@ -11,7 +11,7 @@ Seavane drawn +24 mV slice alone on its staircase
 
 * Phase generator, bootstrapped lines and bias of the channel
 xbias ibias vbn vdd 0 bias
-xclkgen clk phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b clko vdd 0 clkgen
+xclkgen clk phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b phi4 clko vdd 0 clkgen
 xboost phi1d phi1db phi2d phi2db boostp boostn refp refn g1p g1n g2p g2n vdd 0 boost
 Rboostp cm boostp 100
 Rboostn cm boostn 100
@@ -22,7 +22,7 @@ Rp srcp_p3 inp 700
 Rn srcn_p3 inn 700
 Rrp refp refp_slice 300
 Rrn refn refn_slice 300
-xslice inp inn refp_slice refn_slice g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn t tb vdd 0 slice_p3
+xslice inp inn refp_slice refn_slice g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi4 phi3 phi3b vbn t tb vdd 0 slice_p3
 Ct t 0 2f
 
 * Six more slices on the shared lines: switch gates on the bootstrapped lines, and the
@@ -49,6 +49,7 @@ Cl_phi1s phi1s 0 50f
 Cl_phi1sb phi1sb 0 130f
 Cl_phi3 phi3 0 60f
 Cl_phi3b phi3b 0 40f
+Cl_phi4 phi4 0 380f
 Cl_vbn vbn 0 1.5p
 Cl_clko clko 0 20f
 

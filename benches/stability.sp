@@ -41,11 +41,13 @@ Rphi1sb phi1sb_source phi1sb 100
 Vphi3 phi3_source 0 0
 Rphi3 phi3_source phi3 100
 Vphi3b phi3b_source 0 {vdd}
+Vphi4 phi4_source 0 0
 Rphi3b phi3b_source phi3b 100
+Rphi4 phi4_source phi4 100
 
 * Slice front end
 Xcapdac vinp vinn refp refn g1p g1n g2p g2n topp topn 0 capdac_z0
-Xpreamp topp topn outp outn phi1 phi1b phi1s phi1sb vbn vdd 0 preamp
+Xpreamp topp topn outp outn phi1 phi1b phi1s phi1sb phi4 vbn vdd 0 preamp
 Xlatch outn outp phi3 phi3b t tb vdd 0 latch
 
 * Estimated wire loads, as in the slice

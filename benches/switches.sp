@@ -25,7 +25,7 @@ RINN VINNS VINN 100
 RREFP VREFPS REFP 50
 RREFN VREFNS REFN 50
 
-XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO VDD VSS clkgen
+XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B PHI4 CLKO VDD VSS clkgen
 XB PHI1D PHI1DB PHI2D PHI2DB VINP VINN REFP REFN G1P G1N G2P G2N VDD VSS boost
 
 * Estimated loads of the phase lines and wire of the gate lines

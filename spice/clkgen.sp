@@ -42,7 +42,7 @@ XMDP OUTB CN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1
 XI2 OUTB OUT VDD VSS clkgen_inv wn=0.3u wp=0.6u
 .ends clkgen_rcdelay
 
-.subckt clkgen CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO VDD VSS
+.subckt clkgen CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B PHI4 CLKO VDD VSS
 
 * Clock input
 XI1 CLK CLKB VDD VSS clkgen_inv wn=0.5u wp=1u $ 3 fF on the bench clock
@@ -63,8 +63,12 @@ XD3 N1C CLKO VDD VSS clkgen_inv wn=0.5u wp=1u $ 20 fF, own driver so the encoder
 
 * Short pulse at the start of phase 1
 XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=52u cw=8.16u $ 27 kOhm and 100 fF, about 3 ns at tt, leaves the loop time to store the offset
-XG2 N1 D1SB PHI1SB VDD VSS clkgen_nand2 wn=1.2u wp=1.2u $ drives 30 fF directly
-XD4 PHI1SB PHI1S VDD VSS clkgen_inv wn=0.8u wp=1.6u $ 30 fF
+XG2 N1 D1SB S1B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u
+XI21 S1B S1 VDD VSS clkgen_inv wn=0.5u wp=1u
+
+* Top-plate short: the start of phase 1 and the clearing window
+XG5 S1 P4 PHI1SB VDD VSS clkgen_nor2 wn=1.2u wp=2.4u $ seven 16 um PMOS gates and wire, about 300 fF
+XD4 PHI1SB PHI1S VDD VSS clkgen_inv wn=0.8u wp=1.6u $ seven 4 um NMOS gates and wire, about 100 fF
 
 * Delayed phase 1 for the input lines. The chain sets the gap between the reference lines
 * falling and the input lines rising, and lets PHI1 open first (0.15 ns at ff_cold).
@@ -76,22 +80,37 @@ XI6 A1D A1DDB VDD VSS clkgen_inv wn=0.5u wp=1u
 XD5 A1DDB PHI1D VDD VSS clkgen_inv wn=1u wp=2u $ boost turn-on, about 15 fF
 XD6 A1D PHI1DB VDD VSS clkgen_inv wn=1u wp=2u $ boost discharge gates, about 20 fF
 
-* Phase 2 starts only once PHI1D is low
+* Phase 2 starts only once PHI1D is low. Its reference lines stay on until the strobe has
+* ended and the clearing window has equalised the top plates, so the bottom plates never
+* float with the last decision on them.
 XG3 CLKI PHI1D N2 VDD VSS clkgen_nor2
 XI7 N2 N2B VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XI8 N2B A2 VDD VSS clkgen_inv wn=0.3u wp=0.6u
-XI9 A2 A2B VDD VSS clkgen_inv wn=0.5u wp=1u
+XI17 P3 P3X VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u $ holds the reference lines about 0.5 ns past PHI3 at ss_hot
+XI18 P3X P3L VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u
+XG8 A2 P3L A2HB VDD VSS clkgen_nor2
+XI16 A2HB A2H VDD VSS clkgen_inv wn=0.3u wp=0.6u
+XI9 A2H A2B VDD VSS clkgen_inv wn=0.5u wp=1u
 XD7 A2B PHI2D VDD VSS clkgen_inv wn=1u wp=2u $ as PHI1D
-XD8 A2 PHI2DB VDD VSS clkgen_inv wn=1u wp=2u $ as PHI1DB
+XD8 A2H PHI2DB VDD VSS clkgen_inv wn=1u wp=2u $ as PHI1DB
 XD9 A2B PHI2 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ no load in the slices
 XD10 A2 PHI2B VDD VSS clkgen_inv wn=0.3u wp=0.6u
 
 * Latch strobe late in phase 2
 XR2 A2 D3 D3B VDD VSS clkgen_rcdelay rl=80u cw=8.16u $ 42 kOhm and 100 fF, 4 ns at tt
-XG4 A2 D3 P3B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u
+XG4 CLKBD D3 P3B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u $ ends the strobe soon after CLK rises, ahead of the reference lines, so the latch resets inside the clearing window
 XI10 P3B P3 VDD VSS clkgen_inv wn=0.6u wp=1.2u
 * Drive the strobe at half strength. With 110 fF in 80 ps the seven latches fired so sharply
 * that ngspice stopped with "timestep too small" at the fast corners.
 XD11 P3B PHI3 VDD VSS clkgen_inv wn=1u wp=2u $ 110 fF in about 150 ps
 XD12 P3 PHI3B VDD VSS clkgen_inv wn=1u wp=2u $ 110 fF in about 150 ps
+
+* Clearing window, from the latch's decision until phase 1 has begun. It holds across the
+* latch's reset and the fall of the reference lines, so neither leaves the last decision on
+* the preamplifier outputs.
+XR3 P3 D4 D4B VDD VSS clkgen_rcdelay rl=24u cw=8.16u $ 16 kOhm and 100 fF, the latch's decision time at ss_hot
+XG6 CLKI N1B HOLDB VDD VSS clkgen_nand2 wn=0.6u wp=0.6u $ CLK high and phase 1 not yet begun
+XG7 D4B HOLDB P4 VDD VSS clkgen_nand2 wn=0.6u wp=0.6u
+XI19 P4 P4B VDD VSS clkgen_inv wn=0.5u wp=1u
+XD13 P4B PHI4 VDD VSS clkgen_inv wn=2u wp=4u $ seven equalisers and wire, about 430 fF
 .ends clkgen

@@ -1,6 +1,6 @@
 * Seavane preamplifier
 
-.subckt preamp INP INN OUTP OUTN PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS
+.subckt preamp INP INN OUTP OUTN PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS
 
 * Input pair
 XM1 OUTN INP tail VSS sg13_lv_nmos w=30u l=0.2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ near weak inversion for gm/Id, 6 um2 for 2.2 mV offset before storage
@@ -52,5 +52,14 @@ XRS2 fbn INN VSS rppd w=0.5u l=7.7u $ matched to XRS1
 * Top-plate short on PHI1S
 XSS1 INP PHI1SB INN VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=23.4u pd=18.7u $ about 1 kOhm at ss_hot, so the top plates follow the pins within 0.1 mV
 XSS2 INP PHI1S INN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ helps where the top plates sit low, off at ss_cold
+
+* Output equaliser on the clearing window
+* NMOS, because the latch's kickback holds the outputs near 0.5 V while PHI3 is high, where a
+* PMOS with its body at VDD is off at ss_hot. Two halves meet at EQM, which XEQG lifts to VDD
+* while the window is closed. A single device across the outputs sat at zero VDS through
+* phase 1 and made a thresholds run several times slower in ngspice.
+XEQP EQM PHI4 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=4.08p ps=12.76u pd=25.36u $ with XEQN about 1.2 kOhm at ss_hot, under 2.9 kOhm; its inner diffusion on the output, about 7 fF off-state
+XEQN EQM PHI4 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=4.08p ps=12.76u pd=25.36u $ matched to XEQP
+XEQG EQM PHI4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps both halves off with their drains at VDD
 
 .ends preamp

@@ -1,8 +1,8 @@
 * Seavane slices
 
-.subckt slice_m3 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_m3 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_m3
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -12,9 +12,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_m2 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_m2 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_m2
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -24,9 +24,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_m1 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_m1 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_m1
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -36,9 +36,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_z0 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_z0 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_z0
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -48,9 +48,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_p1 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_p1 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_p1
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -60,9 +60,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_p2 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_p2 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_p2
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 * estimated wire loads
@@ -72,9 +72,9 @@ cw_outp outp VSS 3f
 cw_outn outn VSS 3f
 .ends
 
-.subckt slice_p3 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI3 PHI3B VBN T TB VDD VSS
+.subckt slice_p3 VINP VINN REFP REFN G1P G1N G2P G2N PHI1 PHI1B PHI1S PHI1SB PHI4 PHI3 PHI3B VBN T TB VDD VSS
 xcapdac VINP VINN REFP REFN G1P G1N G2P G2N topp topn VSS capdac_p3
-xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB VBN VDD VSS preamp
+xpreamp topp topn outp outn PHI1 PHI1B PHI1S PHI1SB PHI4 VBN VDD VSS preamp
 xlatch outn outp PHI3 PHI3B T TB VDD VSS latch
 
 .ends
