@@ -1,5 +1,5 @@
 clkgen and boost timing
-.param per=20n
+.param per=20n mode=0
 
 * Supplies, ramped from zero: with the boost lines charged the operating point is ill
 * conditioned at ss_cold and fails
@@ -20,7 +20,11 @@ RINN VINNS VINN 100
 RREFP VREFPS REFP 50
 RREFN VREFNS REFN 50
 
-XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO VDD VSS clkgen
+* Mode pin, low for 50 MS/s, through 1 kOhm as from a CMOS gate
+VMODE MODES 0 PWL(0 0 1n {mode*vdd})
+RMODE MODES MODE100 1k
+
+XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO MODE100 VDD VSS clkgen
 XB PHI1D PHI1DB PHI2D PHI2DB VINP VINN REFP REFN G1P G1N G2P G2N VDD VSS boost
 
 * Estimated loads of the seven slices (gates and wire)
@@ -84,6 +88,7 @@ meas tran t_g1p90 WHEN v(G1P)=$&l90p RISE=1 FROM=60n
 meas tran t_g1n90 WHEN v(G1N)=$&l90n RISE=1 FROM=60n
 
 let phi1_high_ns = (t_p1f - t_p1r)*1e9
+let storage_window_ns = (t_p1f - t_p1sf)*1e9
 let g1_fall = (t_g1pf + t_g1nf - abs(t_g1pf - t_g1nf))/2
 let g1_rise = (t_g1pr + t_g1nr - abs(t_g1pr - t_g1nr))/2
 let g1_fall_last = (t_g1pf + t_g1nf + abs(t_g1pf - t_g1nf))/2
@@ -104,6 +109,7 @@ meas tran q_vdd INTEG i(VDD) from=42n to=82n
 let power_mw = -q_vdd*vd/40n*1e3
 
 echo "phi1_high_ns = $&phi1_high_ns"
+echo "storage_window_ns = $&storage_window_ns"
 echo "phi1_open_ns = $&phi1_open_ns"
 echo "overlap_gap_ns = $&overlap_gap_ns"
 echo "phi3_delay_ns = $&phi3_delay_ns"
@@ -112,22 +118,77 @@ echo "short_after_g1_ns = $&short_after_g1_ns"
 echo "clko_lead_ns = $&clko_lead_ns"
 echo "power_mw = $&power_mw"
 
-* Same deck at 100 MS/s
-echo "clkgen bench: 100 MS/s, eight cycles"
+* Same deck at 100 MS/s with MODE100 high
+echo "clkgen bench: 100 MS/s in MODE100, eight cycles"
 alterparam per=10n
+alterparam mode=1
 reset
 tran 20p 82n
 let vd = v(VDD)[length(v(VDD))-1]
 let half = 0.5*vd
-meas tran p3max_100 MAX v(PHI3) from=60n to=80n
+
+* Phase 1 of the seventh cycle (CLK rises at 62 ns)
+meas tran t_p1r_100 WHEN v(PHI1)=$&half RISE=1 FROM=60n
+meas tran t_p1f_100 WHEN v(PHI1)=$&half FALL=1 FROM=60n
+meas tran t_p1sf_100 WHEN v(PHI1S)=$&half FALL=1 FROM=60n
+meas tran t_g1pr_100 WHEN v(G1P)=$&half RISE=1 FROM=60n
+meas tran t_g1nr_100 WHEN v(G1N)=$&half RISE=1 FROM=60n
+meas tran t_g1pf_100 WHEN v(G1P)=$&half FALL=1 FROM=60n
+meas tran t_g1nf_100 WHEN v(G1N)=$&half FALL=1 FROM=60n
+meas tran t_g2pf_100 WHEN v(G2P)=$&half FALL=1 FROM=60n
+meas tran t_g2nf_100 WHEN v(G2N)=$&half FALL=1 FROM=60n
+meas tran t_g2pr_100 WHEN v(G2P)=$&half RISE=1 FROM=60n
+meas tran t_g2nr_100 WHEN v(G2N)=$&half RISE=1 FROM=60n
+meas tran t_p2dr_100 WHEN v(PHI2D)=$&half RISE=1 FROM=60n
+meas tran lev_g1p_100 AVG v(G1P) from=65.5n to=66.5n
+meas tran lev_g1n_100 AVG v(G1N) from=65.5n to=66.5n
+let l90p = 0.9*lev_g1p_100
+let l90n = 0.9*lev_g1n_100
+meas tran t_g1p90_100 WHEN v(G1P)=$&l90p RISE=1 FROM=60n
+meas tran t_g1n90_100 WHEN v(G1N)=$&l90n RISE=1 FROM=60n
+
+let phi1_high_100_ns = (t_p1f_100 - t_p1r_100)*1e9
+let storage_window_100_ns = (t_p1f_100 - t_p1sf_100)*1e9
+let g1_fall = (t_g1pf_100 + t_g1nf_100 - abs(t_g1pf_100 - t_g1nf_100))/2
+let g1_rise = (t_g1pr_100 + t_g1nr_100 - abs(t_g1pr_100 - t_g1nr_100))/2
+let g1_fall_last = (t_g1pf_100 + t_g1nf_100 + abs(t_g1pf_100 - t_g1nf_100))/2
+let g2_fall_last = (t_g2pf_100 + t_g2nf_100 + abs(t_g2pf_100 - t_g2nf_100))/2
+let g2_rise = (t_g2pr_100 + t_g2nr_100 - abs(t_g2pr_100 - t_g2nr_100))/2
+let phi1_open_100_ns = (g1_fall - t_p1f_100)*1e9
+let gap_a = g1_rise - g2_fall_last
+let gap_b = g2_rise - g1_fall_last
+let overlap_gap_100_ns = (gap_a + gap_b - abs(gap_a - gap_b))/2*1e9
+let g1_level_last = (t_g1p90_100 + t_g1n90_100 + abs(t_g1p90_100 - t_g1n90_100))/2
+let short_after_g1_100_ns = (t_p1sf_100 - g1_level_last)*1e9
+
+* Strobe of the same cycle, and the encoder clock that follows it
+meas tran p3max_100 MAX v(PHI3) from=64n to=72n
 if p3max_100 > half
-  meas tran t_p3r_100 WHEN v(PHI3)=$&half RISE=1 FROM=60n
-  meas tran t_p3f_100 WHEN v(PHI3)=$&half FALL=1 FROM=60n
+  meas tran t_p3r_100 WHEN v(PHI3)=$&half RISE=1 FROM=64n
+  meas tran t_p3f_100 WHEN v(PHI3)=$&half FALL=1 FROM=$&t_p3r_100
+  meas tran t_clkor_100 WHEN v(CLKO)=$&half RISE=1 FROM=$&t_p3r_100
+  let phi3_delay_100_ns = (t_p3r_100 - t_p2dr_100)*1e9
   let phi3_width_100_ns = (t_p3f_100 - t_p3r_100)*1e9
+  let clko_lead_100_ns = (t_clkor_100 - t_p3r_100)*1e9
 else
   echo "PHI3 does not reach VDD/2 at 100 MS/s"
+  let phi3_delay_100_ns = 0
   let phi3_width_100_ns = 0
+  let clko_lead_100_ns = 0
 end
+
+* Supply power over cycles five to seven
+meas tran q_vdd_100 INTEG i(VDD) from=42n to=72n
+let power_100_mw = -q_vdd_100*vd/30n*1e3
+
+echo "phi1_high_100_ns = $&phi1_high_100_ns"
+echo "storage_window_100_ns = $&storage_window_100_ns"
+echo "phi1_open_100_ns = $&phi1_open_100_ns"
+echo "overlap_gap_100_ns = $&overlap_gap_100_ns"
+echo "phi3_delay_100_ns = $&phi3_delay_100_ns"
 echo "phi3_width_100_ns = $&phi3_width_100_ns"
+echo "short_after_g1_100_ns = $&short_after_g1_100_ns"
+echo "clko_lead_100_ns = $&clko_lead_100_ns"
+echo "power_100_mw = $&power_100_mw"
 .endc
 .end

@@ -11,7 +11,7 @@ Seavane memory of the previous sample
 Rinp srcp_in inp 100
 Rinn srcn_in inn 100
 
-xdut clk inp inn refp refn ibias t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane
+xdut clk inp inn refp refn ibias 0 t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane
 cload0 t0 0 2f
 cload1 t1 0 2f
 cload2 t2 0 2f

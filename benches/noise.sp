@@ -16,7 +16,7 @@ Vrefn refn_source 0 0.568
 Rrefn refn_source refn 50
 Ibias vdd ibias 10u
 Rbias vdd ibias 1Meg
-xbias ibias vbn vdd 0 bias
+xbias ibias 0 vbn vdd 0 bias
 
 * Input at the common mode, 100 Ohm per pin, one AC unit across the pair
 Vcm cm 0 {cm}

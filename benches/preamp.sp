@@ -45,7 +45,7 @@ Rphi3b phi3b_source phi3b 100
 * Bias current from a 1 MOhm source
 Ibias vdd ibias 10u
 Rbias vdd ibias 1Meg
-Xbias ibias vbn vdd 0 bias
+Xbias ibias 0 vbn vdd 0 bias
 
 * Slice front end
 Xcapdac vinp vinn refp refn g1p g1n g2p g2n topp topn 0 capdac_z0

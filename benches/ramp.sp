@@ -11,7 +11,7 @@ Seavane ramp through the whole channel with the encoder acting
 Rinp srcp_in inp 100
 Rinn srcn_in inn 100
 
-xdut clk inp inn refp refn ibias t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane
+xdut clk inp inn refp refn ibias 0 t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane
 
 * Encoder reset, released in the first cycle
 Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})

@@ -10,7 +10,7 @@ Seavane drawn +24 mV slice alone on its staircase
 .include $ROOT/benches/fixture.inc
 
 * Phase generator, bootstrapped lines and bias of the channel
-xbias ibias vbn vdd 0 bias
+xbias ibias 0 vbn vdd 0 bias
 xclkgen clk phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b clko vdd 0 clkgen
 xboost phi1d phi1db phi2d phi2db boostp boostn refp refn g1p g1n g2p g2n vdd 0 boost
 Rboostp cm boostp 100

@@ -21,10 +21,12 @@ Rg2p g2p_source g2p 100
 Vg2n g2n_source 0 0
 Rg2n g2n_source g2n 100
 
-* Bias current from a 1 MOhm source
+* Bias current from a 1 MOhm source, mode pin low for 50 MS/s
 Ibias vdd ibias 10u
 Rbias vdd ibias 1Meg
-Xbias ibias vbn vdd 0 bias
+Vmode mode100_source 0 0
+Rmode mode100_source mode100 1k
+Xbias ibias mode100 vbn vdd 0 bias
 
 * Phases
 * The loop closes inside the preamp, so no pin can break it. The feedback switches are held
@@ -64,7 +66,7 @@ Iproben 0 xpreamp.fbn dc 0 ac 0
 save outn xpreamp.fbp vprobep#branch
 
 * Run the voltage injection
-echo "stability: voltage injection"
+echo "stability: voltage injection, 50 MS/s"
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = -1
 ac dec 40 1e5 1e10
@@ -101,6 +103,10 @@ let dc_db = loop_db[0]
 echo "loop_gain_db = $&dc_db"
 echo "crossover_mhz = $&fc"
 echo "pm_deg = $&pm"
+
+* Closed-loop time constant from the crossover
+let loop_tau = 1e3/(2*pi*fc)
+echo "loop_tau_ns = $&loop_tau"
 
 * Common-mode pass
 * PHI1 high closes XMCS as in phase 1 while PHI1B high keeps XSP1/XSP2 open, and the probes are
@@ -160,6 +166,104 @@ end
 echo "cm_loop_gain_db = $&cm_dc_db"
 echo "cm_crossover_mhz = $&cm_fc"
 echo "cm_pm_deg = $&cm_pm"
+
+* Same loop in MODE100, with the raised bias
+let supply_100 = @vdd[dc]
+alter vmode dc = $&supply_100
+alter vphi1 dc = 0
+
+* Run the voltage injection
+echo "stability: voltage injection, MODE100"
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 40 1e5 1e10
+let vreturn_100 = v(outn)
+let iforward_100 = -i(vprobep)
+
+* Run the current injection
+echo "stability: current injection, MODE100"
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 40 1e5 1e10
+let vnode_100 = v(xpreamp.fbp)
+let inode_100 = -i(vprobep)
+
+* Solve the two-port
+let sum_a_100 = -inode_100/vnode_100
+let sum_b_100 = (1 + inode_100)/vnode_100
+let y_ab_100 = -ac5.iforward_100 - sum_a_100*ac5.vreturn_100
+let y_bb_100 = ac5.iforward_100 - sum_b_100*ac5.vreturn_100
+let y_aa_100 = sum_a_100 - y_ab_100
+let y_ba_100 = sum_b_100 - y_bb_100
+let loop_100 = (y_ab_100 + y_ba_100)/(y_aa_100 + y_bb_100)
+let loop_db_100 = vdb(loop_100)
+let loop_deg_100 = 180/pi*cph(loop_100)
+
+* Report the crossover and the margin
+meas ac crossover_100 when loop_db_100=0 fall=1
+meas ac phase_deg_100 find loop_deg_100 at=crossover_100
+let pm_100 = 180 + phase_deg_100
+let fc_100 = crossover_100/1e6
+let dc_db_100 = loop_db_100[0]
+let loop_tau_100 = 1e3/(2*pi*fc_100)
+echo "loop_gain_100_db = $&dc_db_100"
+echo "crossover_100_mhz = $&fc_100"
+echo "pm_100_deg = $&pm_100"
+echo "loop_tau_100_ns = $&loop_tau_100"
+
+* Common-mode pass in MODE100
+let supply_100 = @vdd[dc]
+alter vphi1 dc = $&supply_100
+
+* Run the common-mode voltage injection
+echo "stability: common-mode voltage injection, MODE100"
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 1e5 1e10
+let cm_vreturn_100 = v(outn)
+let cm_iforward_100 = -i(vprobep)
+
+* Run the common-mode current injection
+echo "stability: common-mode current injection, MODE100"
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 1e5 1e10
+let cm_vnode_100 = v(xpreamp.fbp)
+let cm_inode_100 = -i(vprobep)
+
+* Solve the common-mode two-port, less XSN1/XSN2 as above
+let cm_sum_a_100 = -cm_inode_100/cm_vnode_100
+let cm_sum_b_100 = (1 + cm_inode_100)/cm_vnode_100
+let cm_y_ab_100 = -ac7.cm_iforward_100 - cm_sum_a_100*ac7.cm_vreturn_100
+let cm_y_bb_100 = ac7.cm_iforward_100 - cm_sum_b_100*ac7.cm_vreturn_100
+let cm_y_aa_100 = cm_sum_a_100 - cm_y_ab_100
+let cm_y_ba_100 = cm_sum_b_100 - cm_y_bb_100
+let switch_leak_100 = -real(cm_y_ba_100[0])
+let cm_loop_100 = (cm_y_ab_100 + cm_y_ba_100 + 2*switch_leak_100)/(cm_y_aa_100 + cm_y_bb_100 - 2*switch_leak_100)
+let cm_loop_db_100 = vdb(cm_loop_100)
+let cm_loop_deg_100 = 180/pi*cph(cm_loop_100)
+
+* Report the common-mode crossover and margin
+let cm_dc_db_100 = cm_loop_db_100[0]
+let cm_pm_100 = 180
+let cm_fc_100 = 0
+if vecmax(cm_loop_db_100) > 0
+  meas ac cm_crossover_100 when cm_loop_db_100=0 fall=1
+  meas ac cm_phase_deg_100 find cm_loop_deg_100 at=cm_crossover_100
+  let cm_pm_100 = 180 + cm_phase_deg_100
+  let cm_fc_100 = cm_crossover_100/1e6
+end
+echo "cm_loop_gain_100_db = $&cm_dc_db_100"
+echo "cm_crossover_100_mhz = $&cm_fc_100"
+echo "cm_pm_100_deg = $&cm_pm_100"
 .endc
 
 .end

@@ -18,7 +18,7 @@ Rn_p2 srcn_p2 inn_p2 700
 Rp_p3 srcp_p3 inp_p3 700
 Rn_p3 srcn_p3 inn_p3 700
 
-xdut clk inp_m3 inn_m3 inp_m2 inn_m2 inp_m1 inn_m1 inp_z0 inn_z0 inp_p1 inn_p1 inp_p2 inn_p2 inp_p3 inn_p3 boostp boostn refp refn ibias t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane_split
+xdut clk inp_m3 inn_m3 inp_m2 inn_m2 inp_m1 inn_m1 inp_z0 inn_z0 inp_p1 inn_p1 inp_p2 inn_p2 inp_p3 inn_p3 boostp boostn refp refn ibias 0 t0 t1 t2 t3 t4 t5 t6 clko vdd 0 seavane_split
 
 * Encoder inputs: bridges of a few fF
 cload0 t0 0 2f

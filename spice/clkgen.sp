@@ -31,7 +31,7 @@ XMP3 Y C PS2 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*w
 
 * Rising-edge delay from a poly resistor and a MIM capacitor. OUT rises about 0.7 RC after
 * IN rises and falls two gate delays after IN falls, because XMR empties the capacitor at once.
-.subckt clkgen_rcdelay IN OUT OUTB VDD VSS rl=80u cw=8.16u
+.subckt clkgen_rcdelay IN OUT OUTB MODE100 VDD VSS rl=80u cw=5.755u cs=5.755u
 XI1 IN INB VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XMC RT INB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ a few percent of R
 XR1 RT CN VSS rppd w=0.5u l={rl}
@@ -40,9 +40,18 @@ XMR CN INB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.8
 XMDN OUTB CN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMDP OUTB CN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XI2 OUTB OUT VDD VSS clkgen_inv wn=0.3u wp=0.6u
+
+* Capacitor switched out at 100 MS/s
+* XC1 and XC2 together give the 101.2 fF of the former single 8.16 um square at tt, and within
+* 0.06 % at the other corners. The mode devices take no mismatch draw, so the 50 MS/s channel
+* keeps the draws of its fixed seeds.
+XC2 CN CB cap_cmim w={cs} l={cs} mm_ok=0 $ floats at 100 MS/s, leaving the switch junction
+XMS CB MODEB VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u mm_ok=0 $ 0.2 % of the delay in series at 50 MS/s
+XMMN MODEB MODE100 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u mm_ok=0 $ static, minimum
+XMMP MODEB MODE100 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u mm_ok=0 $ static, minimum
 .ends clkgen_rcdelay
 
-.subckt clkgen CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO VDD VSS
+.subckt clkgen CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B CLKO MODE100 VDD VSS
 
 * Clock input
 XI1 CLK CLKB VDD VSS clkgen_inv wn=0.5u wp=1u $ 3 fF on the bench clock
@@ -62,7 +71,7 @@ XI13 N1B N1C VDD VSS clkgen_inv wn=0.3u wp=0.6u
 XD3 N1C CLKO VDD VSS clkgen_inv wn=0.5u wp=1u $ 20 fF, own driver so the encoder load stays off PHI1
 
 * Short pulse at the start of phase 1
-XR1 N1 D1S D1SB VDD VSS clkgen_rcdelay rl=52u cw=8.16u $ 27 kOhm and 100 fF, about 3 ns at tt, leaves the loop time to store the offset
+XR1 N1 D1S D1SB MODE100 VDD VSS clkgen_rcdelay rl=52u cw=5.755u cs=5.755u $ 27 kOhm and 100 fF (50 fF at 100 MS/s), about 3 ns at tt, leaves the loop time to store the offset
 XG2 N1 D1SB PHI1SB VDD VSS clkgen_nand2 wn=1.2u wp=1.2u $ drives 30 fF directly
 XD4 PHI1SB PHI1S VDD VSS clkgen_inv wn=0.8u wp=1.6u $ 30 fF
 
@@ -87,7 +96,9 @@ XD9 A2B PHI2 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ no load in the slices
 XD10 A2 PHI2B VDD VSS clkgen_inv wn=0.3u wp=0.6u
 
 * Latch strobe late in phase 2
-XR2 A2 D3 D3B VDD VSS clkgen_rcdelay rl=80u cw=8.16u $ 42 kOhm and 100 fF, 4 ns at tt
+* At 100 MS/s the strobe keeps a fifth of the capacitor, not half. About 1 ns of its delay is
+* gates, and with half the capacitor PHI3 rose after CLK at ss_hot.
+XR2 A2 D3 D3B MODE100 VDD VSS clkgen_rcdelay rl=80u cw=3.62u cs=7.295u $ 42 kOhm and 100 fF, 4 ns at tt (20 fF and 1.5 ns at 100 MS/s)
 XG4 A2 D3 P3B VDD VSS clkgen_nand2 wn=1.2u wp=1.2u
 XI10 P3B P3 VDD VSS clkgen_inv wn=0.6u wp=1.2u
 * Drive the strobe at half strength. With 110 fF in 80 ps the seven latches fired so sharply

@@ -1,8 +1,8 @@
 * Seavane channel
 
-.subckt seavane_split CLK VINP_M3 VINN_M3 VINP_M2 VINN_M2 VINP_M1 VINN_M1 VINP_Z0 VINN_Z0 VINP_P1 VINN_P1 VINP_P2 VINN_P2 VINP_P3 VINN_P3 VINP VINN REFP REFN IBIAS T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS
-xbias IBIAS vbn VDD VSS bias
-xclkgen CLK phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b CLKO VDD VSS clkgen
+.subckt seavane_split CLK VINP_M3 VINN_M3 VINP_M2 VINN_M2 VINP_M1 VINN_M1 VINP_Z0 VINN_Z0 VINP_P1 VINN_P1 VINP_P2 VINN_P2 VINP_P3 VINN_P3 VINP VINN REFP REFN IBIAS MODE100 T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS
+xbias IBIAS MODE100 vbn VDD VSS bias
+xclkgen CLK phi1 phi1b phi1s phi1sb phi1d phi1db phi2 phi2b phi2d phi2db phi3 phi3b CLKO MODE100 VDD VSS clkgen
 xboost phi1d phi1db phi2d phi2db VINP VINN REFP REFN g1p g1n g2p g2n VDD VSS boost
 
 xs_m3 VINP_M3 VINN_M3 REFP REFN g1p g1n g2p g2n phi1 phi1b phi1s phi1sb phi3 phi3b vbn T0 tb0 VDD VSS slice_m3
@@ -36,6 +36,6 @@ cw_t5 T5 VSS 10f
 cw_t6 T6 VSS 10f
 .ends
 
-.subckt seavane CLK VINP VINN REFP REFN IBIAS T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS
-xchannel CLK VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN REFP REFN IBIAS T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS seavane_split
+.subckt seavane CLK VINP VINN REFP REFN IBIAS MODE100 T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS
+xchannel CLK VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN VINP VINN REFP REFN IBIAS MODE100 T0 T1 T2 T3 T4 T5 T6 CLKO VDD VSS seavane_split
 .ends
