@@ -27,6 +27,16 @@ RMODE MODES MODE100 1k
 XCG CLK PHI1 PHI1B PHI1S PHI1SB PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB PHI3 PHI3B PHI4 CLKO MODE100 VDD VSS clkgen
 XB PHI1D PHI1DB PHI2D PHI2DB VINP VINN REFP REFN G1P G1N G2P G2N VDD VSS boost
 
+* One latch on the generated strobe, 1 mV at its inputs through the preamplifier's output
+* resistance, turning from -1 mV to +1 mV at 62 ns so that its decision at about 77 ns rises
+VLCM LCM 0 {vdd-0.3}
+VLDP LSRCP LCM PWL(0 -0.5m 62n -0.5m 62.1n 0.5m)
+VLDN LSRCN LCM PWL(0 0.5m 62n 0.5m 62.1n -0.5m)
+RLP LSRCP LINP 11k
+RLN LSRCN LINN 11k
+XLATCH LINP LINN PHI3 PHI3B LT LTB VDD VSS latch
+CLT LT 0 20f
+
 * Estimated loads of the seven slices (gates and wire)
 CPHI1 PHI1 0 40f
 CPHI1B PHI1B 0 40f
@@ -57,7 +67,7 @@ XL3 G2P REFP line_load
 XL4 G2N REFN line_load
 
 .control
-save v(VDD) v(CLK) v(PHI1) v(PHI1S) v(PHI1D) v(PHI2D) v(PHI3) v(CLKO) v(G1P) v(G1N) v(G2P) v(G2N) v(VINP) v(VINN) i(VDD)
+save v(VDD) v(CLK) v(PHI1) v(PHI1S) v(PHI1D) v(PHI2D) v(PHI3) v(PHI4) v(LT) v(CLKO) v(G1P) v(G1N) v(G2P) v(G2N) v(VINP) v(VINN) i(VDD)
 echo "clkgen bench: 50 MS/s, five cycles"
 tran 20p 102n
 let vd = v(VDD)[length(v(VDD))-1]
@@ -80,6 +90,13 @@ meas tran t_p3r WHEN v(PHI3)=$&half RISE=1 FROM=60n
 meas tran t_p3f WHEN v(PHI3)=$&half FALL=1 FROM=80n
 meas tran t_clkor WHEN v(CLKO)=$&half RISE=1 FROM=80n
 
+* Clearing window around the end of that comparison half
+meas tran t_p4r WHEN v(PHI4)=$&half RISE=1 FROM=72n
+meas tran t_p4f WHEN v(PHI4)=$&half FALL=1 FROM=80n
+meas tran t_p2df WHEN v(PHI2D)=$&half FALL=1 FROM=80n
+let valid_level = 0.9*vd
+meas tran t_valid WHEN v(LT)=$&valid_level RISE=1 FROM=$&t_p3r
+
 * Input line levels and the time each reaches 90 % of its level
 meas tran lev_g1p AVG v(G1P) from=70n to=71.5n
 meas tran lev_g1n AVG v(G1N) from=70n to=71.5n
@@ -90,6 +107,10 @@ meas tran t_g1n90 WHEN v(G1N)=$&l90n RISE=1 FROM=60n
 
 let phi1_high_ns = (t_p1f - t_p1r)*1e9
 let storage_window_ns = (t_p1f - t_p1sf)*1e9
+let clear_delay_ns = (t_p4r - t_p3r)*1e9
+let clear_lead_ns = (t_p2df - t_p4r)*1e9
+let reset_in_clear_ns = (t_p4f - t_p3f)*1e9
+let clear_margin_ns = (t_p4r - t_valid)*1e9
 let g1_fall = (t_g1pf + t_g1nf - abs(t_g1pf - t_g1nf))/2
 let g1_rise = (t_g1pr + t_g1nr - abs(t_g1pr - t_g1nr))/2
 let g1_fall_last = (t_g1pf + t_g1nf + abs(t_g1pf - t_g1nf))/2
@@ -111,6 +132,10 @@ let power_mw = -q_vdd*vd/40n*1e3
 
 echo "phi1_high_ns = $&phi1_high_ns"
 echo "storage_window_ns = $&storage_window_ns"
+echo "clear_delay_ns = $&clear_delay_ns"
+echo "clear_lead_ns = $&clear_lead_ns"
+echo "reset_in_clear_ns = $&reset_in_clear_ns"
+echo "clear_margin_ns = $&clear_margin_ns"
 echo "phi1_open_ns = $&phi1_open_ns"
 echo "overlap_gap_ns = $&overlap_gap_ns"
 echo "phi3_delay_ns = $&phi3_delay_ns"

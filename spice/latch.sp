@@ -19,8 +19,8 @@ XMPN ON OP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4
 XMEQ SP PHI3B SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ SP and SN recharge only by subthreshold current during reset, so they are shorted to start every decision from one level
 
 * Output precharge
-XMRP OP PHI3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ resets OP within 0.5 ns, inside the clearing window, so the reset kicks both preamplifier outputs alike
-XMRN ON PHI3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMRP
+XMRP OP PHI3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resets OP within about 1 ns, inside the clearing window, so the reset kicks both preamplifier outputs alike
+XMRN ON PHI3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to XMRP
 
 * Output buffers
 XMBPN SET OP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong n side lowers the threshold, so the common-mode dip of OP and ON barely moves SET and CLR
