@@ -106,10 +106,19 @@ set mos_clkgen = (
 + xcg.xr1.xmdp    xcg.d1sb    xcg.xr1.cn  vdd         vdd
 + xcg.xr1.xi2.xmn xcg.d1s     xcg.d1sb    vss         vss
 + xcg.xr1.xi2.xmp xcg.d1s     xcg.d1sb    vdd         vdd
-+ xcg.xg2.xmn1    phi1sb      xcg.n1      xcg.xg2.ns  vss
++ xcg.xr1.xms     xcg.xr1.cb  xcg.xr1.modeb vss         vss
++ xcg.xr1.xmmn    xcg.xr1.modeb vss         vss         vss
++ xcg.xr1.xmmp    xcg.xr1.modeb vss         vdd         vdd
++ xcg.xg2.xmn1    xcg.s1b     xcg.n1      xcg.xg2.ns  vss
 + xcg.xg2.xmn2    xcg.xg2.ns  xcg.d1sb    vss         vss
-+ xcg.xg2.xmp1    phi1sb      xcg.n1      vdd         vdd
-+ xcg.xg2.xmp2    phi1sb      xcg.d1sb    vdd         vdd
++ xcg.xg2.xmp1    xcg.s1b     xcg.n1      vdd         vdd
++ xcg.xg2.xmp2    xcg.s1b     xcg.d1sb    vdd         vdd
++ xcg.xi21.xmn    xcg.s1      xcg.s1b     vss         vss
++ xcg.xi21.xmp    xcg.s1      xcg.s1b     vdd         vdd
++ xcg.xg5.xmn1    phi1sb      xcg.s1      vss         vss
++ xcg.xg5.xmn2    phi1sb      xcg.p4      vss         vss
++ xcg.xg5.xmp1    xcg.xg5.ps  xcg.s1      vdd         vdd
++ xcg.xg5.xmp2    phi1sb      xcg.p4      xcg.xg5.ps  vdd
 + xcg.xd4.xmn     phi1s       phi1sb      vss         vss
 + xcg.xd4.xmp     phi1s       phi1sb      vdd         vdd
 + xcg.xi4.xmn     xcg.a1x     xcg.n1      vss         vss
@@ -134,12 +143,22 @@ set mos_clkgen = (
 + xcg.xi7.xmp     xcg.n2b     xcg.n2      vdd         vdd
 + xcg.xi8.xmn     xcg.a2      xcg.n2b     vss         vss
 + xcg.xi8.xmp     xcg.a2      xcg.n2b     vdd         vdd
-+ xcg.xi9.xmn     xcg.a2b     xcg.a2      vss         vss
-+ xcg.xi9.xmp     xcg.a2b     xcg.a2      vdd         vdd
++ xcg.xi17.xmn    xcg.p3x     xcg.p3      vss         vss
++ xcg.xi17.xmp    xcg.p3x     xcg.p3      vdd         vdd
++ xcg.xi18.xmn    xcg.p3l     xcg.p3x     vss         vss
++ xcg.xi18.xmp    xcg.p3l     xcg.p3x     vdd         vdd
++ xcg.xg8.xmn1    xcg.a2hb    xcg.a2      vss         vss
++ xcg.xg8.xmn2    xcg.a2hb    xcg.p3l     vss         vss
++ xcg.xg8.xmp1    xcg.xg8.ps  xcg.a2      vdd         vdd
++ xcg.xg8.xmp2    xcg.a2hb    xcg.p3l     xcg.xg8.ps  vdd
++ xcg.xi16.xmn    xcg.a2h     xcg.a2hb    vss         vss
++ xcg.xi16.xmp    xcg.a2h     xcg.a2hb    vdd         vdd
++ xcg.xi9.xmn     xcg.a2b     xcg.a2h     vss         vss
++ xcg.xi9.xmp     xcg.a2b     xcg.a2h     vdd         vdd
 + xcg.xd7.xmn     phi2d       xcg.a2b     vss         vss
 + xcg.xd7.xmp     phi2d       xcg.a2b     vdd         vdd
-+ xcg.xd8.xmn     phi2db      xcg.a2      vss         vss
-+ xcg.xd8.xmp     phi2db      xcg.a2      vdd         vdd
++ xcg.xd8.xmn     phi2db      xcg.a2h     vss         vss
++ xcg.xd8.xmp     phi2db      xcg.a2h     vdd         vdd
 + xcg.xd9.xmn     phi2        xcg.a2b     vss         vss
 + xcg.xd9.xmp     phi2        xcg.a2b     vdd         vdd
 + xcg.xd10.xmn    phi2b       xcg.a2      vss         vss
@@ -152,9 +171,12 @@ set mos_clkgen = (
 + xcg.xr2.xmdp    xcg.d3b     xcg.xr2.cn  vdd         vdd
 + xcg.xr2.xi2.xmn xcg.d3      xcg.d3b     vss         vss
 + xcg.xr2.xi2.xmp xcg.d3      xcg.d3b     vdd         vdd
-+ xcg.xg4.xmn1    xcg.p3b     xcg.a2      xcg.xg4.ns  vss
++ xcg.xr2.xms     xcg.xr2.cb  xcg.xr2.modeb vss         vss
++ xcg.xr2.xmmn    xcg.xr2.modeb vss         vss         vss
++ xcg.xr2.xmmp    xcg.xr2.modeb vss         vdd         vdd
++ xcg.xg4.xmn1    xcg.p3b     xcg.clkbd   xcg.xg4.ns  vss
 + xcg.xg4.xmn2    xcg.xg4.ns  xcg.d3      vss         vss
-+ xcg.xg4.xmp1    xcg.p3b     xcg.a2      vdd         vdd
++ xcg.xg4.xmp1    xcg.p3b     xcg.clkbd   vdd         vdd
 + xcg.xg4.xmp2    xcg.p3b     xcg.d3      vdd         vdd
 + xcg.xi10.xmn    xcg.p3      xcg.p3b     vss         vss
 + xcg.xi10.xmp    xcg.p3      xcg.p3b     vdd         vdd
@@ -162,6 +184,29 @@ set mos_clkgen = (
 + xcg.xd11.xmp    phi3        xcg.p3b     vdd         vdd
 + xcg.xd12.xmn    phi3b       xcg.p3      vss         vss
 + xcg.xd12.xmp    phi3b       xcg.p3      vdd         vdd
++ xcg.xr3.xi1.xmn xcg.xr3.inb xcg.p3      vss         vss
++ xcg.xr3.xi1.xmp xcg.xr3.inb xcg.p3      vdd         vdd
++ xcg.xr3.xmc     xcg.xr3.rt  xcg.xr3.inb vdd         vdd
++ xcg.xr3.xmr     xcg.xr3.cn  xcg.xr3.inb vss         vss
++ xcg.xr3.xmdn    xcg.d4b     xcg.xr3.cn  vss         vss
++ xcg.xr3.xmdp    xcg.d4b     xcg.xr3.cn  vdd         vdd
++ xcg.xr3.xi2.xmn xcg.d4      xcg.d4b     vss         vss
++ xcg.xr3.xi2.xmp xcg.d4      xcg.d4b     vdd         vdd
++ xcg.xr3.xms     xcg.xr3.cb  xcg.xr3.modeb vss         vss
++ xcg.xr3.xmmn    xcg.xr3.modeb vss         vss         vss
++ xcg.xr3.xmmp    xcg.xr3.modeb vss         vdd         vdd
++ xcg.xg6.xmn1    xcg.holdb   xcg.clki    xcg.xg6.ns  vss
++ xcg.xg6.xmn2    xcg.xg6.ns  xcg.n1b     vss         vss
++ xcg.xg6.xmp1    xcg.holdb   xcg.clki    vdd         vdd
++ xcg.xg6.xmp2    xcg.holdb   xcg.n1b     vdd         vdd
++ xcg.xg7.xmn1    xcg.p4      xcg.d4b     xcg.xg7.ns  vss
++ xcg.xg7.xmn2    xcg.xg7.ns  xcg.holdb   vss         vss
++ xcg.xg7.xmp1    xcg.p4      xcg.d4b     vdd         vdd
++ xcg.xg7.xmp2    xcg.p4      xcg.holdb   vdd         vdd
++ xcg.xi19.xmn    xcg.p4b     xcg.p4      vss         vss
++ xcg.xi19.xmp    xcg.p4b     xcg.p4      vdd         vdd
++ xcg.xd13.xmn    phi4        xcg.p4b     vss         vss
++ xcg.xd13.xmp    phi4        xcg.p4b     vdd         vdd
 + )
 set mos_boost = (
 + xb.xr1.xm1  xb.xr1.enb1 phi1d       vss        vss
@@ -275,15 +320,28 @@ set mos_switch = (
 + xcp3.xsnbi xcp3.bnb g1n vinn vss
 + xcp3.xsnbr xcp3.bnb g2p refp vss
 + )
-set mos = ( $mos_clkgen $mos_boost $mos_switch )
-let devices = $#mos / 5
+* ngspice holds at most about 1,000 words in one list, so the three lists are taken one
+* at a time, each device at its own slot after the lists before it
+let devices = ($#mos_clkgen + $#mos_boost + $#mos_switch) / 5
 
 * Save every terminal node
-let word = 0
-while word < 5*devices
-  let word = word + 1
-  if word % 5 <> 1
-    save v($mos[$&word])
+foreach part 1 2 3
+  if $part = 1
+    set mos = ( $mos_clkgen )
+  end
+  if $part = 2
+    set mos = ( $mos_boost )
+  end
+  if $part = 3
+    set mos = ( $mos_switch )
+  end
+  let count = $#mos / 5
+  let word = 0
+  while word < 5*count
+    let word = word + 1
+    if word % 5 <> 1
+      save v($mos[$&word])
+    end
   end
 end
 
@@ -410,63 +468,77 @@ foreach case 1 2 3 4 5
 * the kit's highest (ss, -40 C, 100 nA W/L), taken at every corner, 0.57 V and 0.135 V more
 * per volt of source or drain to bulk, which covers both types.
   let window = time ge 2n
-  let index = 0
-  while index < devices
-    let word = 5*index + 1
-    set device = $mos[$&word]
-    let word = word + 1
-    let vd_node = v($mos[$&word])
-    let word = word + 1
-    let vg_node = v($mos[$&word])
-    let word = word + 1
-    let vs_node = v($mos[$&word])
-    let word = word + 1
-    let vb_node = v($mos[$&word])
-    let polarity = 1
-    foreach body vdd xb.xl1.top xb.xl2.top xb.xl3.top xb.xl4.top
-      strcmp differs $mos[$&word] $body
-      if $differs = 0
-        let polarity = -1
+  let offset = 0
+  foreach part 1 2 3
+    if $part = 1
+      set mos = ( $mos_clkgen )
+    end
+    if $part = 2
+      set mos = ( $mos_boost )
+    end
+    if $part = 3
+      set mos = ( $mos_switch )
+    end
+    let count = $#mos / 5
+    let index = 0
+    while index < count
+      let word = 5*index + 1
+      set device = $mos[$&word]
+      let word = word + 1
+      let vd_node = v($mos[$&word])
+      let word = word + 1
+      let vg_node = v($mos[$&word])
+      let word = word + 1
+      let vs_node = v($mos[$&word])
+      let word = word + 1
+      let vb_node = v($mos[$&word])
+      let polarity = 1
+      foreach body vdd xb.xl1.top xb.xl2.top xb.xl3.top xb.xl4.top
+        strcmp differs $mos[$&word] $body
+        if $differs = 0
+          let polarity = -1
+        end
       end
-    end
-    let vsb_node = polarity*(vs_node - vb_node)
-    let vdb_node = polarity*(vd_node - vb_node)
-    let vt_source = 0.57 + 0.1 + 0.135*(vsb_node + abs(vsb_node))/2
-    let vt_drain = 0.57 + 0.1 + 0.135*(vdb_node + abs(vdb_node))/2
-    let inverted = (polarity*(vg_node - vs_node) gt vt_source)*(polarity*(vg_node - vd_node) gt vt_drain)
-    let gb_node = abs(vg_node - vb_node)*window
-    let over_channel = (gb_node gt 1.6)*inverted
-    let instants = mean(over_channel)*length(over_channel)
-    if instants > 0
-      let channel_instants[0] = channel_instants + instants
-      let channel_devices[0] = channel_devices + 1
-    end
-    let raw_gb = vecmax(gb_node)
-    if raw_gb > raw_gb_max
-      let raw_gb_max[0] = raw_gb
-    end
-    let now_gs = vecmax(abs(vg_node - vs_node)*window)
-    let now_gd = vecmax(abs(vg_node - vd_node)*window)
-    let now_ds = vecmax(abs(vd_node - vs_node)*window)
-    let now_gb = vecmax(gb_node*(1 - inverted))
-    let now_db = vecmax(abs(vd_node - vb_node)*window)
-    let now_sb = vecmax(abs(vs_node - vb_node)*window)
-    let slot = 6*index
-    foreach pair gs gd ds gb db sb
-      let now = now_$pair
-      if now > peaks[slot]
-        let peaks[slot] = now
-        let peak_cases[slot] = $case
+      let vsb_node = polarity*(vs_node - vb_node)
+      let vdb_node = polarity*(vd_node - vb_node)
+      let vt_source = 0.57 + 0.1 + 0.135*(vsb_node + abs(vsb_node))/2
+      let vt_drain = 0.57 + 0.1 + 0.135*(vdb_node + abs(vdb_node))/2
+      let inverted = (polarity*(vg_node - vs_node) gt vt_source)*(polarity*(vg_node - vd_node) gt vt_drain)
+      let gb_node = abs(vg_node - vb_node)*window
+      let over_channel = (gb_node gt 1.6)*inverted
+      let instants = mean(over_channel)*length(over_channel)
+      if instants > 0
+        let channel_instants[0] = channel_instants + instants
+        let channel_devices[0] = channel_devices + 1
       end
-      if now > stress_max
-        let stress_max[0] = now
-        let stress_case[0] = $case
-        set stress_device = $device
-        set stress_pair = $pair
+      let raw_gb = vecmax(gb_node)
+      if raw_gb > raw_gb_max
+        let raw_gb_max[0] = raw_gb
       end
-      let slot = slot + 1
+      let now_gs = vecmax(abs(vg_node - vs_node)*window)
+      let now_gd = vecmax(abs(vg_node - vd_node)*window)
+      let now_ds = vecmax(abs(vd_node - vs_node)*window)
+      let now_gb = vecmax(gb_node*(1 - inverted))
+      let now_db = vecmax(abs(vd_node - vb_node)*window)
+      let now_sb = vecmax(abs(vs_node - vb_node)*window)
+      let slot = 6*(offset + index)
+      foreach pair gs gd ds gb db sb
+        let now = now_$pair
+        if now > peaks[slot]
+          let peaks[slot] = now
+          let peak_cases[slot] = $case
+        end
+        if now > stress_max
+          let stress_max[0] = now
+          let stress_case[0] = $case
+          set stress_device = $device
+          set stress_pair = $pair
+        end
+        let slot = slot + 1
+      end
+      let index = index + 1
     end
-    let index = index + 1
+    let offset = offset + count
   end
 
 * Highest n-well of the boost lines above the substrate
@@ -571,20 +643,34 @@ echo "tau_ns = $tau_1"
 echo "tau_spread_pct = $spread_1"
 
 * Devices over the kit's 1.6 V on any pair
-let index = 0
-while index < devices
-  let word = 5*index + 1
-  set device = $mos[$&word]
-  let slot = 6*index
-  foreach pair gs gd ds gb db sb
-    let peak = peaks[slot]
-    let worst_case = peak_cases[slot]
-    if peak > 1.6
-      echo "over 1.6 V: $device $pair $&peak V in case $&worst_case"
-    end
-    let slot = slot + 1
+let offset = 0
+foreach part 1 2 3
+  if $part = 1
+    set mos = ( $mos_clkgen )
   end
-  let index = index + 1
+  if $part = 2
+    set mos = ( $mos_boost )
+  end
+  if $part = 3
+    set mos = ( $mos_switch )
+  end
+  let count = $#mos / 5
+  let index = 0
+  while index < count
+    let word = 5*index + 1
+    set device = $mos[$&word]
+    let slot = 6*(offset + index)
+    foreach pair gs gd ds gb db sb
+      let peak = peaks[slot]
+      let worst_case = peak_cases[slot]
+      if peak > 1.6
+        echo "over 1.6 V: $device $pair $&peak V in case $&worst_case"
+      end
+      let slot = slot + 1
+    end
+    let index = index + 1
+  end
+  let offset = offset + count
 end
 
 let undershoot = -(plate_min + boost_min - abs(plate_min - boost_min))/2
