@@ -145,6 +145,7 @@ LATCH_EDGE = 10.1
 LATCH_TOP = 22.64
 LATCH_PAD = 0.39
 TWIST = 0.7
+PHI3_Y = 19.0
 
 # Input pair: 22 fingers of 2 um (ten units of two and a dummy at each end) from
 # y = PAIR_Y; the drain straps above reach down to the fingers' top
@@ -276,9 +277,9 @@ def draw_latch(layout):
     # would sit closer together than pSD.b allows.
     box(cell, "pSD", -HOLD_X - 1.5, 16.3, HOLD_X + 1.5, 19.9)
 
-    # run the precharge phase above the PMOS
-    hline(cell, "Metal2", -LATCH_EDGE, LATCH_EDGE, 17.5)
-    pin("PHI3", "Metal2", -LATCH_EDGE, 17.35, -LATCH_EDGE + 0.6, 17.65, -LATCH_EDGE + 0.3, 17.5)
+    # run the precharge phase above the precharge PMOS
+    hline(cell, "Metal2", -LATCH_EDGE, LATCH_EDGE, PHI3_Y)
+    pin("PHI3", "Metal2", -LATCH_EDGE, PHI3_Y - 0.15, -LATCH_EDGE + 0.6, PHI3_Y + 0.15, -LATCH_EDGE + 0.3, PHI3_Y)
 
     # draw both halves and swap their outputs and decisions at the centre
     for side in (-1, 1):
@@ -327,14 +328,14 @@ def draw_latch_half(layout, cell, s):
 
     # add the output precharge
     x = PRECHARGE_X
-    place(cell, pcell(layout, "pmos", w="0.5u", l="0.13u", ng=1), x, 16.6, s)
-    sbox(cell, "Metal1", s, x + 0.07, 17.1, x + 0.23, 21.4)
+    place(cell, pcell(layout, "pmos", w="2u", l="0.13u", ng=1), x, 16.6, s)
+    sbox(cell, "Metal1", s, x + 0.07, 18.6, x + 0.23, 21.4)
     sbox(cell, "Metal1", s, x + 0.58, 15.3, x + 0.74, 16.6)
     via(cell, s * (x + 0.66), 15.3, width=LATCH_PAD)
-    sbox(cell, "GatPoly", s, x + 0.34, 17.1, x + 0.47, 17.35)
-    sbox(cell, "GatPoly", s, x + 0.34, 17.35, x + 0.81, 17.65)
-    contact(cell, s * (x + 0.66), 17.5)
-    via(cell, s * (x + 0.66), 17.5, width=LATCH_PAD)
+    sbox(cell, "GatPoly", s, x + 0.34, 18.6, x + 0.47, PHI3_Y - 0.15)
+    sbox(cell, "GatPoly", s, x + 0.34, PHI3_Y - 0.15, x + 0.81, PHI3_Y + 0.15)
+    contact(cell, s * (x + 0.66), PHI3_Y)
+    via(cell, s * (x + 0.66), PHI3_Y, width=LATCH_PAD)
 
     # add the output buffer
     x = BUFFER_X
@@ -378,8 +379,8 @@ def draw_latch_half(layout, cell, s):
 
     # bring the precharge phase down to the tail gate
     via(cell, s * 8.4, 1.79, "Metal2", "Metal3", LATCH_PAD)
-    via(cell, s * 8.4, 17.5, "Metal2", "Metal3", LATCH_PAD)
-    sbox(cell, "Metal3", s, 8.3, 1.79, 8.5, 17.5)
+    via(cell, s * 8.4, PHI3_Y, "Metal2", "Metal3", LATCH_PAD)
+    sbox(cell, "Metal3", s, 8.3, 1.79, 8.5, PHI3_Y)
 
 
 # Preamplifier
@@ -457,6 +458,7 @@ def draw_preamp(layout):
     switch_n_w, switch_n_l = 2.0, 0.13
     short_p_w, short_p_fingers, short_n_w, short_l = 16.0, 4, 4.0, 0.13
     common_w, common_l = 1.0, 0.13
+    equaliser_w, equaliser_l, equaliser_fingers = 12.0, 0.13, 2
 
     # set out the floorplan
     half = 20.4
@@ -719,8 +721,39 @@ def draw_preamp(layout):
     via(cell, x_pgate, y_pgate, "Metal2", "Metal3")
     vline(cell, "Metal3", x_pgate, y_tail_strap + 0.9, y_pgate)
 
+    # Put each equaliser half under its output spine with the middle strip on the output, and
+    # join their outer strips across the axis as EQM.
+    y_phi4 = y_pgate + 1.6
+    equaliser = {sign: Device(cell, "nmos", equaliser_w, equaliser_l, equaliser_fingers, sign * x_out, y_phi4 + 0.38)
+                 for sign in (-1, 1)}
+    y_eqm = equaliser[1].top - 0.4
+    for sign, device in equaliser.items():
+        device.gate_bar([0, 1], top=False)
+        via(cell, sign * x_out, y_phi4, "Metal1", "Metal2")
+        via(cell, sign * x_out, (device.bottom + device.top) / 2, "Metal1", "Metal3")
+    equaliser[-1].strap([0, 2], y_eqm, x2=equaliser[1].strips[2])
+    equaliser[1].strap([0, 2], y_eqm)
+    hline(cell, "Metal2", -half, half, y_phi4)
+
+    # Turn the EQM pull-up so that its strips cross the axis and it is its own mirror image
+    y_pull_tap = y_phi4 + 0.3
+    y_pull = y_pull_tap + 2.0
+    place(cell, pcell(layout, "ntap1", w="1u", l="1u"), -0.5, y_pull_tap)
+    place(cell, pcell(layout, "pmos", w="0.5u", l="0.13u", ng=1), 0.25, y_pull, rotation=90)
+    box(cell, "NWell", -1.0, y_pull_tap - 0.3, 1.0, y_pull + 1.2)
+    vline(cell, "Metal1", 0.0, y_pull_tap + 0.9, y_pull + 0.2, 0.26)
+    via(cell, 0.0, y_pull_tap + 0.5, "Metal1", "Metal4")
+    vline(cell, "Metal1", 0.0, y_pull + 0.66, y_eqm, 0.26)
+    via(cell, 0.0, y_eqm, "Metal1", "Metal2")
+    box(cell, "GatPoly", -1.3, y_pull + 0.34, 1.3, y_pull + 0.47)
+    for sign in (-1, 1):
+        sbox(cell, "GatPoly", sign, 1.0, y_pull + 0.255, 1.3, y_pull + 0.555)
+        contact(cell, sign * 1.15, y_pull + 0.405)
+        vline(cell, "Metal1", sign * 1.15, y_phi4, y_pull + 0.405, 0.26)
+        via(cell, sign * 1.15, y_phi4, "Metal1", "Metal2")
+
     # draw each load as four segments in series, the two loads mirrored
-    y_load = y_pgate + 1.25
+    y_load = equaliser[1].top + 1.25
     load_length = load_l / load_segments
     high_length = high_l / high_segments
     top = math.ceil((y_load + max(load_length, high_length) + 1.75) * 10) / 10
@@ -789,6 +822,7 @@ def draw_preamp(layout):
     for name in ("PHI1", "PHI1B", "PHI1S"):
         pin(name, "Metal2", -half, y_phi[name] - 0.15, -half + 0.6, y_phi[name] + 0.15)
     pin("PHI1SB", "Metal2", half - 0.6, y_phi["PHI1SB"] - 0.15, half, y_phi["PHI1SB"] + 0.15)
+    pin("PHI4", "Metal2", -half, y_phi4 - 0.15, -half + 0.6, y_phi4 + 0.15)
     pin("VBN", "Metal2", -half, y_vbn - 0.15, -half + 0.6, y_vbn + 0.15)
     pin("VDD", "Metal2", -half, top - rail, half, top)
     pin("VSS", "Metal1", -half, 0, half, rail)
@@ -1124,7 +1158,7 @@ def draw_slice(layout):
 
     # Bring the phases and the bias out to the sides
     edge = HALF_WIDTH
-    for name in ("PHI1", "PHI1B", "PHI1S", "PHI1SB", "VBN"):
+    for name in ("PHI1", "PHI1B", "PHI1S", "PHI1SB", "PHI4", "VBN"):
         route_side(cell, name, pre[name], edge)
     for name in ("PHI3", "PHI3B"):
         route_side(cell, name, lat[name], edge)
