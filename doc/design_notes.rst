@@ -137,31 +137,55 @@ Bootstrap bottom plate below ground at turn-off
    mended yet.
 
 Devices beyond 1.6 V across gate and bulk or a junction
-   The largest gate-source, gate-drain or drain-source voltage of any device
-   is 1.52 V at ff_cold in the CI of b264f20 (stress_v, row switch_stress). Beyond those pairs, the
-   same 72 device pairs exceed 1.6 V at every corner, peaking at 1.98 V at
-   ff_cold with the pins at 0.767 V:
+   The switches bench takes all six pairs of the kit's list (VGS, VGD, VDS,
+   VGB, VDB and VSB) into stress_v, row switch_stress. It took the first
+   three before and read 1.52 V at ff_cold while 72 pairs reached 1.98 V.
+   Over an inverted channel the oxide sees VGS and VGD, so a gate more than
+   1.6 V above its bulk counts as those at instants when both clear the
+   kit's highest threshold (ss, -40 C, 0.57 V and 0.135 V per volt of body
+   bias) by 0.1 V. This covers the array switches and XM4 and XM6 of each
+   line while the line is high.
 
-   * the 56 array switches and XM4 and XM6 of each bootstrapped line, gate to
-     bulk. Each is on only while its channel is inverted, and the inverted
-     channel, at the pin's level, then lies between gate and bulk, so the
-     oxide sees VGS (about VDD) and not the gate-to-bulk voltage. When the
-     line is low the gate sits at VSS.
-   * XM8 drain and XM11 source of each line, n+ to substrate, reverse-biased
-     at up to 1.98 V while the line is high. The kit's 1.6 V list covers the
-     device pairs. No sg13_hv device was substituted, because a thick-oxide
-     switch would need a higher line than the bootstrap gives.
-   * the bootstrap n-wells, which reach 1.98 V above the substrate at
-     ff_cold. The kit's list does not cover a well-to-substrate junction.
+   The drain of XM8 and the source of XM11 are n+ on the line and reached
+   1.98 V to the substrate at ff_cold. A thick-oxide device does not help,
+   because the kit's sg13_hv models also limit VDB and VSB to 1.6 V, and a
+   cascode cannot move a junction that sits on the line. Both now share an
+   isolated p-well in each line (the kit's isolbox, nBuLay under an NWell
+   ring on VDD) tied to MID, and their junctions see at most 1.34 V. The
+   line charges that well through XM8 as it rises. A 10 x 8 um box cost
+   0.009 of gate margin at ff_cold and failed the transient operating point
+   at ss_cold, so XM8 has four fingers and the box is 6.5 um square.
+
+   The n-wells of XM1, XM3 and XM5 sit on TOP and reach 1.97 V above the
+   substrate at ff_cold. They are not mended. The kit lists no limit for a
+   well to the substrate, and a line that meets gate_margin at a 0.767 V pin
+   and 1.32 V rises to at least 1.96 V through a PMOS whose well is as high.
+   An sg13_hv_pmos is drawn in the same NWell and would not change this.
 
 PHI1 opened only 0.14 ns ahead of the input lines at ff_cold
    Faster turn-off of the lines ate the gap. Two inverters of L = 0.4 um in the
    PHI1D chain restored it to 0.24 ns.
 
-Operating point fails at ss_cold
-   The phase generator and the bootstrapped lines have no convergent operating
-   point at ss_cold with VDD applied at once. Every transient bench ramps VDD
-   from zero in 1 ns.
+Benches start in phase 1
+   The channel's benches start at full supply with CLK held high until its
+   first fall, so the operating point is phase 1. The offset feedback then
+   sets the top plates, pgate follows the tail, the bottom plates sit on the
+   pins and the latches are in reset. In phase 2 the top plates have no DC
+   path, and that operating point fails at ss_cold. The former start ramped
+   VDD from zero, which left every transistor off and the bottom plates, the
+   bootstrapped lines and the top plates held by leakage alone, so at
+   ss_cold ngspice fell back to its transient operating point in the
+   thresholds, memory and switches benches. Two parts of the phase-1 point
+   are not set by the circuit. The input lines stand on without bootstrap
+   charge and take their full charge in the first phase 2, and each latch's
+   hold stage solves balanced at mid-supply, so benches/start.inc holds T0
+   to T6 low. The fixture shunts every node with 1 TOhm, because without it
+   the thresholds deck found no operating point at ss_cold. On the channel
+   as signed off before the clearing window, the new start left every
+   nominal threshold at tt and ss_cold where it was and the ramp at tt gave
+   the same codes, while the memory at ss_hot fell from 507 to 468 uV,
+   because the ramped start had left a residue in the first compared cycle
+   of the +24 mV slice.
 
 PHI3 delay spreads from 2.7 to 5.0 ns
    The rppd and MIM spread alone is -20 to +23 percent, and the detecting
@@ -268,6 +292,63 @@ Removal of RST_N at the fast corner
 
 Channel
 -------
+
+Phase 1 started from the last sample
+   The memory of a +/-34 mV sample was 507 uV at ss_hot after nine attempts
+   on phase 1, because the preamplifier outputs still held the last
+   decision (360 mV apart between histories when PHI1 rose) and coupled it
+   onto the top plates. A clearing window, PHI4, now opens when the latch
+   has decided (PHI3 plus a 12.5 kOhm and 100 fF delay) and lasts until
+   phase 1 has begun. It closes an output equaliser and, through the PHI1S
+   line, the top-plate short. PHI3 ends as soon as CLK rises, so the latch
+   resets inside the window, and the reference lines stay on until two slow
+   gate delays after PHI3 has ended, so the top plates are equal before
+   their bottom plates float. The clkgen bench guards the window with three
+   rows (clear_margin, clear_lead and reset_in_clear). The trials and their
+   mechanisms are in doc/attempts/memory.rst. The memory is 6 to 32 uV at
+   the four corners on the schematic (``signoff sim`` of the memory bench,
+   work tree of commit 578b36d).
+
+PMOS equaliser off while the latch holds its decision
+   The latch's kickback pulls the preamplifier outputs down to about 0.5 V
+   while PHI3 is high, where a PMOS with its body at VDD has no overdrive at
+   ss_hot. The equaliser is NMOS.
+
+Latch reset kicked the preamplifier after the window
+   With 0.5 um precharge devices the low latch output rose over 4 ns, and
+   the pair's drains followed one after the other, kicking the outputs by
+   about 7 mV after the equaliser had opened. The precharge devices are
+   1 um. At 2 um the reset was faster, but the 0 mV decision of the
+   schematic latch took 3.18 ns at ss_hot (row latch_zero, 3 ns), against
+   2.91 ns at 1 um.
+
+One equaliser device across the outputs made the thresholds run slow
+   A single NMOS from OUTP to OUTN sits at zero drain-source voltage through
+   phase 1. A 60 ns run of the thresholds deck at ss_hot then took 149,000
+   solver iterations, 30,000 with the device held off, and 5,000 without it
+   or with the same device from each output to ground. The equaliser is two
+   halves that meet at EQM, which a 0.5 um PMOS holds at VDD while the
+   window is closed. The 60 ns run takes 3,400 iterations, and a nominal
+   thresholds run at ss_hot 6.5 minutes against 8 minutes for the circuit
+   before the change (one core each, schematic slices).
+
+Short line driven too weakly
+   When the short's PHI1SB line was first shared with the window, a 0.8 um
+   inverter drove its seven 16 um PMOS gates (about 300 fF) and it fell over
+   1 ns, so the short did not conduct until the window ended. A NOR gate of
+   1.2 um and 2.4 um devices drives it now.
+
+Preamplifier loop too slow for 100 MS/s
+   MODE100 switches out part of the PHI1S and PHI3 delay capacitors and
+   moves IBIAS from the bias diode to a half-size diode, so each tail carries
+   about 2.2 times its current. The phase-1 loop's time constant falls from
+   2.43 to 1.80 ns at ss_hot and to 1.11 ns at ss_cold, with at least 85
+   degrees of phase margin. It cannot fall further through the bias alone,
+   because at ss_hot the output common mode drops from 0.655 to 0.51 V and
+   the tail node to 0.16 V. The mode devices take no mismatch draw, so the
+   50 MS/s channel keeps the draws of its fixed seeds. The clearing delay
+   keeps its whole capacitor in both modes, because the latch decides as
+   slowly at 100 MS/s.
 
 Thresholds compressed by 2.4 percent
    At tt the zero of the overdrive (a line fitted to the latch input against

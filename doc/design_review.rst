@@ -6,7 +6,10 @@ it at the worst corner. Each fault that held is listed here with its fix and the
 bench or run that covers it. Cases R1 to R8 came from the first review, M1 from a
 second reading of the plan and the specification, and M2 from the first
 simulations of the channel. Cases S1 to S6 and C1 came from a review of the
-channel as first built, with measurements of its runs.
+channel as first built, with measurements of its runs. Cases T2, T4 and T5
+came from a review of the channel with its +24 mV slice drawn, and U1 and U6
+to U11 from the review of the plan that clears phase 1, with trials of it on
+the memory deck.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +193,98 @@ channel as first built, with measurements of its runs.
        1.3) it would take an estimated 55 to 60 minutes.
      - the recorded wall time of a clean-clone ``.ci/run`` (CIs of 086f91d
        and b94ce11)
+   * - T2
+     - The stress row took three of the kit's six pairs. It read 1.52 V while
+       72 device pairs reached 1.98 V at ff_cold: the array switches and the
+       boost's XM4 and XM6 gate to bulk, and the n+ of XM8 and XM11 on the
+       line to the substrate.
+     - high
+     - The switches bench takes all six pairs. A gate more than 1.6 V from
+       its bulk counts as VGS and VGD only at instants when the channel is
+       inverted from end to end, and the bench prints how many
+       device-instants it counted so. XM8 and XM11 of each line sit in an
+       isolated p-well on MID (the kit's isolbox), so their junctions see at
+       most 1.34 V. The bootstrap n-wells on TOP still reach 1.97 V above the
+       substrate (design notes).
+     - ``switches`` (stress_v, row switch_stress, every corner)
+   * - T4
+     - Phase 1 started from a state that held the last sample: the memory of
+       a +/-34 mV sample was 507 uV at ss_hot and 132 uV at ss_cold after
+       nine attempts that traded memory against stored offset.
+     - high
+     - The array and the preamplifier are cleared late in phase 2 (U6 to
+       U11).
+     - ``memory`` (row memory, every corner); thresholds at every corner
+   * - T5
+     - The 100 MS/s stretch could not close with fixed RC delays. PHI3 never
+       reached VDD/2 at ss_hot at 100 MS/s, and seven codes were missing at
+       tt, ss_hot and ss_cold.
+     - medium (stretch)
+     - A MODE100 input switches out part of the PHI1S and PHI3 delay
+       capacitors and moves IBIAS to a half-size diode, which raises each
+       tail about 2.2 times.
+     - ``ramp100`` (row ramp_100, power_100), ``clkgen`` (the _100 rows),
+       ``stability`` (preamp_pm_100, preamp_cm_pm_100)
+   * - U1
+     - A reset that frees the top plates before PHI1D widens every threshold
+       by alpha times VIN, which the memory figure, a difference of two
+       histories, cannot see.
+     - high
+     - The top-plate short stays on across PHI1D, and the clearing leaves the
+       bottom plates on the reference lines, so the input lines kick the top
+       plates by alpha times (VIN less the threshold), which is zero at each
+       threshold.
+     - nominal thresholds at ss_hot before and after the change (every
+       slice +/-0.125 mV both times, schematic); the thr rows
+   * - U6
+     - The last sample sits mainly in the preamplifier's own state: its
+       outputs differ by 360 mV between histories when PHI1 rises, and the
+       top plates by 64 mV. Holding the reference lines alone made the
+       memory 1,410 uV.
+     - high
+     - Clear the array and the preamplifier late in phase 2, after the
+       decision, with the bottom plates on the references.
+     - the decomposition in the attempts note; ``memory``
+   * - U7
+     - An output equaliser released before the top plates are equal is
+       undone, because the preamplifier amplifies the difference again.
+     - high
+     - The equaliser stays on until phase 1 has begun, and the top-plate
+       short continues into PHI1S, so neither is released while the other
+       still holds a difference. Two 12 um NMOS halves meeting at a node held
+       at VDD, about 1.2 kOhm at ss_hot and about 7 fF a side when off.
+     - ``memory``; ``preamp`` (overdrive_settled, alpha)
+   * - U8
+     - Bottom plates that float while the top plates still move carry the
+       history to the pins when the input lines close.
+     - high
+     - The reference lines stay on until the strobe has ended plus two slow
+       gate delays, so the top plates are cleared on the references first.
+     - ``clkgen`` (clear_lead_ns, row clear_lead); the planted fault
+       reference_hold_from_strobe
+   * - U9
+     - A clamp steep enough to clip the phase-2 swing costs alpha times gain.
+     - medium
+     - No clamp.
+     - ``preamp`` (alpha_gain)
+   * - U10
+     - Halved delays alone leave 1.4 ns to store the offset at 100 MS/s with
+       a 2.4 ns loop at ss_hot.
+     - medium (stretch)
+     - MODE100 raises the tails about 2.2 times, which brings the loop to
+       1.80 ns at ss_hot (1.11 ns at ss_cold). The bias alone cannot reach
+       1.1 ns at ss_hot, because the tail then leaves saturation.
+     - ``stability`` (loop_tau_100_ns); ``clkgen`` (storage_window_100,
+       a stretch row)
+   * - U11
+     - Clearing late in phase 2 left a common-mode history and a difference
+       that grew while the short was on, and a nominal thresholds run with
+       the trial circuit did not finish in 20 minutes.
+     - high
+     - The common-mode history was the +24 mV slice's power-up residue, and
+       the benches now start in phase 1. The difference came from the
+       latch's slow reset (0.5 um precharge), now 1 um and inside the window.
+       The slow run came from a single equaliser across the outputs at zero
+       drain-source voltage, now two halves meeting at a node held at VDD.
+     - the trials in the attempts note; the clkgen rows clear_margin,
+       clear_lead and reset_in_clear

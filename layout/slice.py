@@ -328,9 +328,9 @@ def draw_latch_half(layout, cell, s):
 
     # add the output precharge
     x = PRECHARGE_X
-    place(cell, pcell(layout, "pmos", w="2u", l="0.13u", ng=1), x, 16.6, s)
+    place(cell, pcell(layout, "pmos", w="1u", l="0.13u", ng=1), x, 17.6, s)
     sbox(cell, "Metal1", s, x + 0.07, 18.6, x + 0.23, 21.4)
-    sbox(cell, "Metal1", s, x + 0.58, 15.3, x + 0.74, 16.6)
+    sbox(cell, "Metal1", s, x + 0.58, 15.3, x + 0.74, 17.6)
     via(cell, s * (x + 0.66), 15.3, width=LATCH_PAD)
     sbox(cell, "GatPoly", s, x + 0.34, 18.6, x + 0.47, PHI3_Y - 0.15)
     sbox(cell, "GatPoly", s, x + 0.34, PHI3_Y - 0.15, x + 0.81, PHI3_Y + 0.15)

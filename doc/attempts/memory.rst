@@ -129,3 +129,126 @@ first would cut PHI3's time before CLK rises below 3.5 ns at ss_cold, where
 the RC delays are longest. The second needs more tail current or more gm per
 unit of top-plate capacitance, and the power limit leaves about 0.15 mW, one
 more tail unit in each slice.
+
+Phase 1 from a fixed state
+--------------------------
+
+The attempts above tuned phase 1 and traded memory against stored offset.
+The ones below change where the last sample is removed: the array and the
+preamplifier are cleared late in phase 2, after the latch has decided and
+while the bottom plates still sit on the reference lines. Every figure is
+from ``signoff sim`` of the memory bench at ss_hot, or from a copy of its run
+deck with more nodes saved (the schematic +24 mV slice and latch where the
+figure says schematic, since the drawn ones had not followed the change yet).
+
+Where the last sample sits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The memory deck of the signed-off channel (commit 3c02622, drawn +24 mV slice
+and latches extracted, 507 uV on the +24 mV slice and 454 uV on the -24 mV
+slice) was rerun with the outputs, top plates, pins, pgate and tail saved. The
+table gives the cycle after the opposite extreme less the cycle after the same
+extreme, in mV, for the -24 mV slice (cycles after +34 and -34 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - A less B, mV
+     - PHI1 rising
+     - PHI1S falling
+     - PHI1 falling
+     - 0.25 ns before PHI3
+   * - preamplifier outputs
+     - +360.4
+     - +1.57
+     - +0.59
+     - +2.69
+   * - top plates
+     - -64.2
+     - -1.61
+     - -0.33
+     - -0.41
+   * - shared pins
+     - 0.00
+     - +0.38
+     - +0.10
+     - 0.00
+   * - pgate
+     - +1.86
+     - -0.81
+     - -0.67
+     - -0.63
+   * - tail
+     - -1.98
+     - -0.78
+     - -0.65
+     - -0.58
+
+The top plates carry most of the 0.45 mV: 0.33 mV when PHI1 falls, 0.41 mV
+at the strobe, which is 0.45 mV at VIN through alpha. The pins carry the rest
+(0.10 mV when PHI1 falls, which reaches the top plates through the bottom
+plates before PHI1D falls). The outputs differ by 360 mV when PHI1 rises
+because they still hold the last decision: the latch's kickback drives them
+apart by about 290 mV while PHI3 is high, and the pair's gate-drain and
+neutralisation capacitances couple 0.21 of that swing back onto the top
+plates. On the +24 mV slice the same deck shows the top plates' common mode
+17 to 27 mV apart between its two compared cycles (the fifth and seventh),
+which is the common-mode loop still settling from power-up, not memory.
+
+Trials of the clearing window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+10. A window from PHI3 plus an RC delay to just before PHI2D falls, with a
+    4 um PMOS across the outputs and the top-plate short driven on it:
+    273 uV (+24 mV slice) and 199 uV (-24 mV slice), schematic. The
+    waveforms showed two faults. The PMOS was off, because the latch's
+    kickback holds the outputs near 0.5 V while PHI3 is high, where a PMOS
+    with its body at VDD has no overdrive at ss_hot. The top-plate short
+    did not conduct until PHI3 fell, because its PHI1SB line was now driven
+    by a 0.8 um inverter and fell over 1 ns against about 300 fF.
+11. An NMOS equaliser, the short line driven by a NOR gate, PHI3 ending as
+    CLK rises and PHI2D held until the window ends: 117 and 83 uV; with the
+    stimulus delayed by 200 ns, 79 uV on both slices. The outputs still
+    differed by 8.4 mV when the equaliser opened, because the top plates
+    were 1.05 mV apart and the preamplifier amplified them again, as U7 of
+    the design review predicts.
+12. The window held into phase 1 (until PHI1 has risen) and the reference
+    lines released at their old time: 346 and 283 uV. The latch's reset was
+    the new source. Its 0.5 um precharge devices raised the low output
+    over 4 ns, so its pair's drains rose one after the other and kicked the
+    preamplifier outputs by 7 mV after the equaliser had opened. The top
+    plates then held 1.2 mV when PHI1S fell.
+13. The same with 2 um precharge devices: 218 and 149 uV. The top plates
+    were still 13.8 mV apart when the reference lines fell, the floating
+    bottom plates took that difference, and the pins saw 7.6 mV of it when
+    the input lines closed (U8).
+14. PHI3 ending as CLK rises, an 8 um equaliser and the window opening
+    2.3 ns after PHI3: 104 and 66 uV. The top plates were 5.9 mV apart when
+    the reference lines fell.
+15. The reference lines held about 0.8 ns past the end of PHI3: 65 and
+    37 uV (the +24 mV slice still with its power-up residue). A nominal
+    thresholds run at ss_hot with this circuit ran more than five times as
+    long as before. The cause was the equaliser itself: a single NMOS across
+    the outputs sits at zero drain-source voltage through phase 1, and a
+    60 ns run of the thresholds deck took 149,000 solver iterations with it,
+    30,000 with it held off, and 5,000 without it or with the same device
+    from each output to ground.
+16. The equaliser split in two 12 um halves that meet at a node held at VDD
+    while the window is closed: 18 and 2 uV at ss_hot. The 60 ns run took
+    3,400 iterations, and the whole nominal thresholds run at ss_hot
+    6.5 minutes against 8 minutes for the circuit before the change.
+17. The strobe ending one slow gate pair later and the reference lines'
+    hold made from two L = 0.4 um inverters, which keeps the strobe_width
+    row at ss_cold (3.63 ns) and phase 1 starting as before (2.14 ns after
+    CLK at ss_hot), and the latch's precharge at 1 um, which keeps the
+    latch_zero row (2.91 ns at ss_hot, schematic): 16 and 16 uV at ss_hot,
+    6.0 uV at tt, 10.5 uV at ss_cold and 32.4 uV at ff_cold (the worse of
+    the two slices, schematic, benches started in phase 1).
+    The nominal thresholds at ss_hot stayed at +/-0.125 mV on every slice,
+    as before the change, so nothing moved outward (U1).
+
+The common-mode history of U11 (top plates about 3 mV and pgate 1.3 mV apart)
+is mostly the power-up residue of the +24 mV slice's compared cycles. With the
+circuit of trial 11 and the stimulus delayed by 200 ns, pgate differs by 0.05
+to 0.08 mV between the histories at PHI1 falling, and the two slices'
+memories agree (79 uV each).
