@@ -80,6 +80,11 @@ Ports
      - 10 uA sunk
      - From the chip's bias block. The benches feed it from a 10 uA source
        with 1 MOhm in parallel.
+   * - MODE100
+     - input
+     - CMOS, static
+     - Low for 50 MS/s, high for 100 MS/s (Modes). Hold it while you
+       convert.
    * - RST_N
      - input
      - CMOS, active low
@@ -156,9 +161,10 @@ half. The phase generator makes every phase from CLK in this order:
 
 #. PHI1 rises once the reference lines (PHI2D) and PHI3 are low. The
    preamplifier sits in unity feedback and stores its offset on the top
-   plates. PHI1S, a short pulse at the start of PHI1, ties the two top plates
-   together to clear the last sample. It lasts about 3 ns at tt (27 kOhm and
-   100 fF in the clkgen schematic).
+   plates. PHI1S, which has tied the top plates together since the clearing
+   window opened, holds them through the input lines' turn-on and falls
+   about 3 ns after PHI1 rises at tt (27 kOhm and 100 fF in the clkgen
+   schematic).
 #. PHI1D raises the input lines G1P and G1N, which connect every bottom
    plate to VINP or VINN.
 #. CLK falls. PHI1 falls 0.5 to 0.9 ns later (design notes, Preamplifier),
@@ -172,8 +178,16 @@ half. The phase generator makes every phase from CLK in this order:
    100 fF in the clkgen schematic, design notes, Channel), once the
    overdrive has settled, and strobes the latch. The latch decides within row latch_delay and its SR
    stage holds T.
-#. CLK rises and ends PHI2D and PHI3. The latch's dynamic stage resets while
-   its SR stage keeps T until the next decision.
+#. PHI4 rises once the latch has decided (a further 12.5 kOhm and 100 fF
+   after PHI3) and clears the slice for the next sample: it closes an
+   equaliser across the preamplifier outputs and, through the PHI1S line,
+   ties the top plates together while the bottom plates still sit on the
+   reference lines.
+#. CLK rises and ends PHI3 at once, so the latch's dynamic stage resets
+   inside the clearing window while its SR stage keeps T until the next
+   decision. PHI2D falls two slow gate delays after PHI3, once the top
+   plates are equal, and PHI4 falls after PHI1 has risen. The rows
+   clear_margin, clear_lead and reset_in_clear guard these three edges.
 #. In the next cycle CLKO rises again as PHI1 falls and the encoder registers
    T. CODE, OVER and UNDER change after the encoder's clock-to-output delay,
    one cycle after their sample.
@@ -194,6 +208,42 @@ its worst corner, from the clkgen, switches and latch benches.
 .. include:: datasheet_rows.rst
    :start-after: .. part: timing
    :end-before: .. part: rows
+
+Modes
+-----
+
+The channel converts at 50 MS/s with MODE100 low and at 100 MS/s with MODE100
+high. MODE100 switches out part of the capacitors that time PHI1S and PHI3
+and moves IBIAS to a half-size bias diode, so each preamplifier tail carries
+about 2.2 times its current and the phase-1 loop is faster. The clearing
+window keeps its delay in both modes, because the latch decides as fast in
+either. The specification's limits hold in the 50 MS/s mode. In the 100 MS/s
+mode the ramp100 bench's row ramp_100 (a stretch row) counts the codes that
+are never produced, and its power is printed as power_100. The thresholds in
+MODE100 have not been characterised, and a change of mode while converting
+has not been simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE100
+     - Rate
+     - Tail bias
+     - PHI1S and PHI3 delay at tt
+     - Phase-1 loop at ss_hot
+   * - low
+     - 50 MS/s
+     - 10 uA a unit
+     - about 3 ns and 4 ns
+     - 2.43 ns
+   * - high
+     - 100 MS/s
+     - about 22 uA a unit
+     - about 1.5 ns each
+     - 1.80 ns
+
+The loop time constants come from the stability bench (schematic,
+``signoff sim``), and the power at each rate is in the rows tables.
 
 Encoder
 -------

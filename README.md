@@ -8,16 +8,20 @@ slices compare VIN with thresholds at -24, -16, -8, 0, +8, +16 and +24 mV, each
 set by a capacitor ratio from a 64 mV reference span. Every slice samples on the
 bottom plates of its capacitors and stores its preamplifier's offset on the top
 plates, so the switches' signal-dependent charge finds no path to the
-comparison. A SystemVerilog encoder turns the thermometer word into a code with
+comparison. Late in each comparison, once the latch has decided, a clearing
+window (PHI4) equalises the preamplifier outputs and ties the top plates
+together while the bottom plates still sit on the references, so phase 1
+starts from a fixed state and not from the last sample. A MODE100 input
+shortens the phase delays and raises the preamplifier bias for 100 MS/s. A SystemVerilog encoder turns the thermometer word into a code with
 window flags.
 
 ## Block diagram
 
 ```
- CLK ──► clkgen ──► PHI1, PHI1S, PHI1D, PHI2, PHI2D, PHI3 (and complements), CLKO
+ CLK ──► clkgen ──► PHI1, PHI1S, PHI1D, PHI2, PHI2D, PHI3 (and complements), PHI4, CLKO
             └─────► boost ──► G1P, G1N (PHI1D, bootstrapped on VINP, VINN)
                               G2P, G2N (PHI2D, bootstrapped on REFP, REFN)
- IBIAS ► bias ────► VBN (tail bias, shared)
+ IBIAS ► bias ────► VBN (tail bias, shared; MODE100 raises it for 100 MS/s)
 
  VINP/VINN/REFP/REFN ─► capdac_k ─► preamp ─► latch ─► T[k+3]     slice_k, k = -3..+3
                         32 MIM,     offset     PHI3,
@@ -84,6 +88,7 @@ more than one code, model, `make -j3 linearity` with commit fad9ca8).
 | VINP, VINN | in | common mode 0.45 to 0.75 V, VIN within +/-34 mV | source of 100 Ohm or less |
 | REFP, REFN | in | 0.632 V and 0.568 V | source of 50 Ohm or less |
 | IBIAS | in | 10 uA sunk | from the chip's bias block |
+| MODE100 | in | CMOS, static | low for 50 MS/s, high for 100 MS/s |
 | RST_N | in | CMOS, active low | encoder reset, asynchronous |
 | CODE[2:0], OVER, UNDER | out | CMOS | registered on CLKO, which rises as PHI1 falls, one cycle after the sample |
 
@@ -135,7 +140,7 @@ in build/plotenv. The linearity plot reads build/linearity/linearity.csv from
 | spice/ | one block a file; slice.sp and seavane.sp are the levels above the leaves |
 | layout/ | the layout script of the latch, the preamplifier and the +24 mV slice, and its picture |
 | rtl/ | the encoder |
-| benches/ | ngspice decks, their fixture, the two-pass control lines that the thresholds and common-mode decks share, and the generated staircases |
+| benches/ | ngspice decks, their fixture and phase-1 start, the two-pass control lines that the thresholds and common-mode decks share, and the generated staircases |
 | seavane/ | threshold measurement, ramp check, stimulus generator, threshold model and its DNL and INL, and the datasheet's recorder, tables and plots |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
