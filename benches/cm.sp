@@ -6,7 +6,6 @@ Seavane threshold shift over input common mode
 
 .param cm=0.6 period=20n
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/start.inc
 
 .include $ROOT/benches/staircase.inc
 

@@ -6,7 +6,6 @@ Seavane memory of the previous sample
 
 .param cm=0.6
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/start.inc
 
 * Shared input pins through 100 Ohm
 Rinp srcp_in inp 100

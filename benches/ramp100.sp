@@ -6,7 +6,6 @@ Seavane ramp at 100 MS/s through the whole channel with the encoder acting
 
 .param cm=0.6
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/start.inc
 
 * Shared input pins through 100 Ohm
 Rinp srcp_in inp 100

@@ -5,14 +5,13 @@ bootstrapped switches and bottom-plate settling
 * cases see no breakpoint from it
 .param vstep=0 tstep=1
 
-* Supplies
-VDD VDD 0 {vdd}
+* Supplies, ramped from zero: with the boost lines charged the operating point is ill
+* conditioned at ss_cold and fails
+VDD VDD 0 PWL(0 0 1n {vdd})
 VSS VSS 0 0
 
-* Clock through 50 Ohm, high until its first fall so that the operating point is phase 1.
-* Started low, the reference lines sit in their on state with no charge on their
-* bootstrap capacitors, and that operating point fails at ss_cold.
-VCLK CLKS 0 PULSE({vdd} 0 12n 100p 100p 9.9n 20n)
+* Clock through 50 Ohm
+VCLK CLKS 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
 RCLK CLKS CLK 50
 
 * Pins through their source resistance

@@ -6,7 +6,6 @@ Seavane thresholds: each slice on its own staircase, coarse then fine
 
 .param cm=0.6 period=20n
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/start.inc
 
 .include $ROOT/benches/staircase.inc
 
