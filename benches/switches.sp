@@ -223,42 +223,42 @@ set mos_boost = (
 + xb.xl1.xm1  vdd         g1p         xb.xl1.top xb.xl1.top
 + xb.xl1.xm2  xb.xl1.bot  xb.botoff1  vss        vss
 + xb.xl1.xm3  g1p         xb.xl1.x    xb.xl1.top xb.xl1.top
-+ xb.xl1.xm11 vdd         phi1d       g1p        xb.xl1.mid
++ xb.xl1.xm11 vdd         phi1d       g1p        vss
 + xb.xl1.xm4  xb.xl1.bot  g1p         vinp       vss
 + xb.xl1.xm5  xb.xl1.x    g1p         xb.xl1.top xb.xl1.top
 + xb.xl1.xm6  xb.xl1.x    g1p         xb.xl1.bot vss
 + xb.xl1.xm7  xb.xl1.x    phi1d       xb.xl1.bot vss
-+ xb.xl1.xm8  g1p         vdd         xb.xl1.mid xb.xl1.mid
++ xb.xl1.xm8  g1p         vdd         xb.xl1.mid vss
 + xb.xl1.xm9  xb.xl1.mid  phi1db      vss        vss
 + xb.xl2.xm1  vdd         g1n         xb.xl2.top xb.xl2.top
 + xb.xl2.xm2  xb.xl2.bot  xb.botoff1  vss        vss
 + xb.xl2.xm3  g1n         xb.xl2.x    xb.xl2.top xb.xl2.top
-+ xb.xl2.xm11 vdd         phi1d       g1n        xb.xl2.mid
++ xb.xl2.xm11 vdd         phi1d       g1n        vss
 + xb.xl2.xm4  xb.xl2.bot  g1n         vinn       vss
 + xb.xl2.xm5  xb.xl2.x    g1n         xb.xl2.top xb.xl2.top
 + xb.xl2.xm6  xb.xl2.x    g1n         xb.xl2.bot vss
 + xb.xl2.xm7  xb.xl2.x    phi1d       xb.xl2.bot vss
-+ xb.xl2.xm8  g1n         vdd         xb.xl2.mid xb.xl2.mid
++ xb.xl2.xm8  g1n         vdd         xb.xl2.mid vss
 + xb.xl2.xm9  xb.xl2.mid  phi1db      vss        vss
 + xb.xl3.xm1  vdd         g2p         xb.xl3.top xb.xl3.top
 + xb.xl3.xm2  xb.xl3.bot  xb.botoff2  vss        vss
 + xb.xl3.xm3  g2p         xb.xl3.x    xb.xl3.top xb.xl3.top
-+ xb.xl3.xm11 vdd         phi2d       g2p        xb.xl3.mid
++ xb.xl3.xm11 vdd         phi2d       g2p        vss
 + xb.xl3.xm4  xb.xl3.bot  g2p         refp       vss
 + xb.xl3.xm5  xb.xl3.x    g2p         xb.xl3.top xb.xl3.top
 + xb.xl3.xm6  xb.xl3.x    g2p         xb.xl3.bot vss
 + xb.xl3.xm7  xb.xl3.x    phi2d       xb.xl3.bot vss
-+ xb.xl3.xm8  g2p         vdd         xb.xl3.mid xb.xl3.mid
++ xb.xl3.xm8  g2p         vdd         xb.xl3.mid vss
 + xb.xl3.xm9  xb.xl3.mid  phi2db      vss        vss
 + xb.xl4.xm1  vdd         g2n         xb.xl4.top xb.xl4.top
 + xb.xl4.xm2  xb.xl4.bot  xb.botoff2  vss        vss
 + xb.xl4.xm3  g2n         xb.xl4.x    xb.xl4.top xb.xl4.top
-+ xb.xl4.xm11 vdd         phi2d       g2n        xb.xl4.mid
++ xb.xl4.xm11 vdd         phi2d       g2n        vss
 + xb.xl4.xm4  xb.xl4.bot  g2n         refn       vss
 + xb.xl4.xm5  xb.xl4.x    g2n         xb.xl4.top xb.xl4.top
 + xb.xl4.xm6  xb.xl4.x    g2n         xb.xl4.bot vss
 + xb.xl4.xm7  xb.xl4.x    phi2d       xb.xl4.bot vss
-+ xb.xl4.xm8  g2n         vdd         xb.xl4.mid xb.xl4.mid
++ xb.xl4.xm8  g2n         vdd         xb.xl4.mid vss
 + xb.xl4.xm9  xb.xl4.mid  phi2db      vss        vss
 + )
 set mos_switch = (
@@ -348,8 +348,6 @@ end
 * constants plot, so each run's own plot does not replace them.
 let stress_max = vector(1)*0
 let well_max = vector(1)*0
-let isolated_reverse = vector(1)*0
-let isolated_forward = vector(1)*0
 let stress_case = vector(1)*0
 let channel_instants = vector(1)*0
 let channel_devices = vector(1)*0
@@ -548,18 +546,6 @@ foreach case 1 2 3 4 5
     end
   end
 
-* Isolated p-wells of the boost lines against their NWell ring on VDD, both directions
-  foreach well xb.xl1.mid xb.xl2.mid xb.xl3.mid xb.xl4.mid
-    let reverse = vecmax((v(VDD) - v($well))*window)
-    let forward = vecmax((v($well) - v(VDD))*window)
-    if reverse > isolated_reverse
-      let isolated_reverse[0] = reverse
-    end
-    if forward > isolated_forward
-      let isolated_forward[0] = forward
-    end
-  end
-
 * Lowest bottom plate of the seven arrays and of the bootstrap capacitors
   foreach dac xcm3.b xcm2.b xcm1.b xcz0.b xcp1.b xcp2.b xcp3.b
     foreach sidegroup pa pb na nb
@@ -680,7 +666,6 @@ echo "gate to bulk at most $&raw_gb_max V, over 1.6 V only over an inverted chan
 echo "stress_device: $stress_device $stress_pair in case $&stress_case"
 echo "stress_v = $&stress_max"
 echo "boost wells (TOP) reach $&well_max V above the substrate"
-echo "isolated wells (MID) reach $&isolated_reverse V below their ring (VDD) and $&isolated_forward V above it"
 echo "lowest array plate: $plate_node at $&plate_min V in case $&plate_case"
 echo "lowest bootstrap plate: $boost_node at $&boost_min V in case $&boost_case"
 echo "undershoot_v = $&undershoot"

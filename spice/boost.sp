@@ -16,7 +16,7 @@ XM2 BOT BOTOFF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36
 XM3 G X TOP TOP sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ line at 90 % within 1 ns; wider only lengthens the turn-off fight with XM9
 
 * Precharge the line from VDD to VDD - VT, so less of the charge comes from the capacitor
-XM11 VDD EN G MID sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM11 VDD EN G VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Lift the bottom plate to the pin
 XM4 BOT G PIN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ passes the line's charge from the pin in about 0.3 ns
@@ -30,16 +30,8 @@ XM7 X EN BOT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Discharge the line. XM8 keeps the drain of XM9 below VDD while G is at pin + VDD, and it is
 * twice as wide as XM9 so MID falls no faster than G (else XM8 sees G - MID above VDD).
-XM8 G VDD MID MID sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ four fingers keep its isolated well small
+XM8 G VDD MID VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XM9 MID ENB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-
-* Isolated p-well of XM8 and XM11 on MID. Their n+ on G reaches pin + VDD (1.98 V at ff_cold),
-* and the kit allows 1.6 V from a junction to its bulk on thick-oxide devices too, so the well
-* is lifted off the substrate with the kit's nBuLay box, its NWell ring at VDD. MID stays
-* within VDD of G and never above VDD, so every junction of the box is reverse-biased.
-* The line charges the well through XM8 as it rises, so the box is kept small: a 10 x 8 um
-* box cost 0.009 of gate margin at ff_cold.
-XISO MID VDD VSS isolbox w=6.5u l=6.5u $ 4.4 um square inside, for XM8, XM11 and the well tie
 .ends boost_line
 
 * Bottom-plate switch drive, ENB delayed on both edges. At turn-on XM2 holds BOT at VSS
