@@ -544,9 +544,9 @@ than 1.6 V from its bulk counts as its VGS and VGD at the instants when its
 channel is inverted from end to end, as for the array switches and XM4 and
 XM6 of each bootstrapped line while the line is high (up to 1.97 V at
 ff_cold). The bench prints how many device-instants it counted that way. The
-n+ regions on each line (the drain of XM8 and the source of XM11) sit in an
-isolated p-well tied to the discharge node, so no junction on the line sees
-more than 1.6 V at any corner (switches bench, schematic). Note also two
+n+ regions on each line (the drain of XM8 and the source of XM11) reach
+1.98 V to the substrate at ff_cold, so the row is missed and stands in
+signoff/pending. Note also two
 stresses that the rows do not judge (design notes, Phase generator and
 bootstrapped lines). At turn-off the bottom plate of each bootstrap
 capacitor falls to -0.26 V (-0.34 V at ss_cold) for about 0.2 ns and

@@ -146,15 +146,16 @@ Devices beyond 1.6 V across gate and bulk or a junction
    bias) by 0.1 V. This covers the array switches and XM4 and XM6 of each
    line while the line is high.
 
-   The drain of XM8 and the source of XM11 are n+ on the line and reached
-   1.98 V to the substrate at ff_cold. A thick-oxide device does not help,
-   because the kit's sg13_hv models also limit VDB and VSB to 1.6 V, and a
-   cascode cannot move a junction that sits on the line. Both now share an
-   isolated p-well in each line (the kit's isolbox, nBuLay under an NWell
-   ring on VDD) tied to MID, and their junctions see at most 1.34 V. The
-   line charges that well through XM8 as it rises. A 10 x 8 um box cost
-   0.009 of gate margin at ff_cold and failed the transient operating point
-   at ss_cold, so XM8 has four fingers and the box is 6.5 um square.
+   The drain of XM8 and the source of XM11 are n+ on the line and reach
+   1.98 V to the substrate at ff_cold, so the row switch_stress is missed and
+   listed. A thick-oxide device does not help, because the kit's sg13_hv
+   models also limit VDB and VSB to 1.6 V, and a cascode cannot move a
+   junction that sits on the line. Both were moved into an isolated p-well
+   in each line (the kit's isolbox, nBuLay under an NWell ring on VDD) tied
+   to MID, which brought their junctions to 1.34 V. That circuit is not
+   kept: with it the first 100 ns of a nominal thresholds run at ss_hot took
+   24,000 solver iterations against 6,300 without it, and the memory run at
+   ss_cold found no operating point.
 
    The n-wells of XM1, XM3 and XM5 sit on TOP and reach 1.97 V above the
    substrate at ff_cold. They are not mended. The kit lists no limit for a
@@ -166,26 +167,18 @@ PHI1 opened only 0.14 ns ahead of the input lines at ff_cold
    Faster turn-off of the lines ate the gap. Two inverters of L = 0.4 um in the
    PHI1D chain restored it to 0.24 ns.
 
-Benches start in phase 1
-   The channel's benches start at full supply with CLK held high until its
-   first fall, so the operating point is phase 1. The offset feedback then
-   sets the top plates, pgate follows the tail, the bottom plates sit on the
-   pins and the latches are in reset. In phase 2 the top plates have no DC
-   path, and that operating point fails at ss_cold. The former start ramped
-   VDD from zero, which left every transistor off and the bottom plates, the
-   bootstrapped lines and the top plates held by leakage alone, so at
-   ss_cold ngspice fell back to its transient operating point in the
-   thresholds, memory and switches benches. Two parts of the phase-1 point
-   are not set by the circuit. The input lines stand on without bootstrap
-   charge and take their full charge in the first phase 2, and each latch's
-   hold stage solves balanced at mid-supply, so benches/start.inc holds T0
-   to T6 low. The fixture shunts every node with 1 TOhm, because without it
-   the thresholds deck found no operating point at ss_cold. On the channel
-   as signed off before the clearing window, the new start left every
-   nominal threshold at tt and ss_cold where it was and the ramp at tt gave
-   the same codes, while the memory at ss_hot fell from 507 to 468 uV,
-   because the ramped start had left a residue in the first compared cycle
-   of the +24 mV slice.
+Operating point fails at ss_cold
+   The phase generator and the bootstrapped lines have no convergent operating
+   point at ss_cold with VDD applied at once, so every transient bench ramps
+   VDD from zero in 1 ns, and at ss_cold ngspice falls back to its transient
+   operating point in the thresholds, memory and switches benches. A start in
+   phase 1 at full supply (CLK held high until its first fall, every node
+   shunted with 1 TOhm, T0 to T6 set low) converged without the fallback and
+   left the nominal thresholds at tt and ss_cold where they were, but with
+   the clearing window in place the first 100 ns of a nominal thresholds run
+   at ss_hot took 47,000 solver iterations against 6,300 from the ramped
+   start, so the ramped start is kept. No thresholds run from two starts has
+   been compared on the final circuit.
 
 PHI3 delay spreads from 2.7 to 5.0 ns
    The rppd and MIM spread alone is -20 to +23 percent, and the detecting
@@ -305,9 +298,7 @@ Phase 1 started from the last sample
    gate delays after PHI3 has ended, so the top plates are equal before
    their bottom plates float. The clkgen bench guards the window with three
    rows (clear_margin, clear_lead and reset_in_clear). The trials and their
-   mechanisms are in doc/attempts/memory.rst. The memory is 6 to 32 uV at
-   the four corners on the schematic (``signoff sim`` of the memory bench,
-   work tree of commit 578b36d).
+   mechanisms are in doc/attempts/memory.rst.
 
 PMOS equaliser off while the latch holds its decision
    The latch's kickback pulls the preamplifier outputs down to about 0.5 V

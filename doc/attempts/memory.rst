@@ -243,7 +243,8 @@ Trials of the clearing window
     CLK at ss_hot), and the latch's precharge at 1 um, which keeps the
     latch_zero row (2.91 ns at ss_hot, schematic): 16 and 16 uV at ss_hot,
     6.0 uV at tt, 10.5 uV at ss_cold and 32.4 uV at ff_cold (the worse of
-    the two slices, schematic, benches started in phase 1).
+    the two slices, schematic, benches started in phase 1, a start that was
+    not kept).
     The nominal thresholds at ss_hot stayed at +/-0.125 mV on every slice,
     as before the change, so nothing moved outward (U1).
 
