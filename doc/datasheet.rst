@@ -498,14 +498,12 @@ The rows below are not met and stand in signoff/pending, unless marked as a
 stretch. Figures are from the clean-clone CI of commit 086f91d unless another
 run is named.
 
-memory
-   The threshold memory of a +/-34 mV sample before the input reads 507 uV at
-   ss_hot and 132 uV at ss_cold against 100 uV (83 uV at tt, 43 uV at
-   ff_cold). The phi1 loop, with a time constant of about 2.4 ns at ss_hot,
-   still carries part of the last sample when PHI1 falls. A PHI1S long enough
-   to clear it (61 uV) left too little time to store the preamplifier's
-   offset and broke the threshold rows at ss_hot and ss_cold. Nine attempts
-   are recorded in "Memory of the last sample at ss_hot".
+switch_stress
+   The drain of XM8 and the source of XM11 in each bootstrapped line are n+
+   on the line and reach 1.98 V to the substrate at ff_cold (1.77 V or more
+   at the other corners) against the kit's 1.6 V (switches bench,
+   schematic). A mend with an isolated p-well was measured and not kept
+   (design notes, Phase generator and bootstrapped lines).
 
 switch_tau
    The bottom plates settle with a time constant of 0.59 to 0.78 ns against
@@ -521,17 +519,18 @@ alpha_gain_hot_low
    ``make crossings`` (Crossing corners). The preamplifier's gain falls with
    the best-case loads where the pair runs hot. It is not mended.
 
-ramp_100 (stretch)
-   At 100 MS/s seven codes are never produced at tt, ss_hot and ss_cold, and
-   none is missing at ff_cold. The comparison half of 5 ns is shorter than
-   the phase delays that 50 MS/s needs.
+storage_window_100 (stretch)
+   In MODE100 the phase-1 storage window (PHI1S falling to PHI1 falling) is
+   1.24 ns at ss_hot against 1.48 ns in the clkgen bench (schematic,
+   ``signoff sim``), because the clearing window holds the reference lines
+   until after the strobe. The ramp at 100 MS/s still produces every code.
 
 Two more crossings miss a row's limit without being rows, because the
 passives' corner is not a row parameter. Both come from ``make crossings``
 with slow transistors, best-case passives, 125 C and 1.08 V, on the
-schematic. The memory reads 316 uV against 100 uV, measured with an earlier
-and longer PHI1S and not run again on the final circuit. alpha times gain
-reads 4.84 against 5. Neither is mended.
+schematic, measured before the clearing window and not run again on the
+final circuit. The memory read 316 uV against 100 uV with an earlier and
+longer PHI1S. alpha times gain read 4.84 against 5. Neither has been rerun.
 
 The alpha and overdrive_settled rows judge the preamplifier's schematic. The
 extracted preamplifier in its own bench (``signoff sim``, with the 40 um
