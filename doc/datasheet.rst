@@ -22,10 +22,10 @@ Block diagram
 
 ::
 
-   CLK ──► clkgen ──► PHI1, PHI1S, PHI1D, PHI2, PHI2D, PHI3 (and complements), CLKO
+   CLK ──► clkgen ──► PHI1, PHI1S, PHI1D, PHI2, PHI2D, PHI3 (and complements), PHI4, CLKO
               └─────► boost ──► G1P, G1N (PHI1D, bootstrapped on VINP, VINN)
                                 G2P, G2N (PHI2D, bootstrapped on REFP, REFN)
-   IBIAS ► bias ────► VBN (tail bias, shared)
+   IBIAS ► bias ────► VBN (tail bias, shared; MODE100 raises it for 100 MS/s)
 
    VINP/VINN/REFP/REFN ─► capdac_k ─► preamp ─► latch ─► T[k+3]     slice_k, k = -3..+3
                           32 MIM,     offset     PHI3,
@@ -167,8 +167,8 @@ half. The phase generator makes every phase from CLK in this order:
    schematic).
 #. PHI1D raises the input lines G1P and G1N, which connect every bottom
    plate to VINP or VINN.
-#. CLK falls. PHI1 falls 0.5 to 0.9 ns later (design notes, Preamplifier),
-   and that edge is the sampling instant. The input lines fall after PHI1
+#. CLK falls, and PHI1 falls after it through the phase generator's gates.
+   That edge is the sampling instant. The input lines fall after PHI1
    (row phi1_first), so their charge finds no path to the top plates. CLKO
    rises as PHI1 falls.
 #. After a gap (row no_overlap), PHI2D raises the reference lines G2P and
@@ -176,8 +176,10 @@ half. The phase generator makes every phase from CLK in this order:
    slice's threshold.
 #. PHI3 rises about 4 ns after the reference lines at tt (42 kOhm and
    100 fF in the clkgen schematic, design notes, Channel), once the
-   overdrive has settled, and strobes the latch. The latch decides within row latch_delay and its SR
-   stage holds T.
+   overdrive has settled, and strobes the latch. The latch decides and its
+   SR stage holds T. Row latch_delay gives the decision time in the latch
+   bench, whose strobe is faster than the phase generator's (Measured
+   performance), so in the channel the decision takes longer.
 #. PHI4 rises once the latch has decided (a further 12.5 kOhm and 100 fF
    after PHI3) and clears the slice for the next sample: it closes an
    equaliser across the preamplifier outputs and, through the PHI1S line,
@@ -388,6 +390,12 @@ switches benches contain no drawn block. The preamp and stability benches
 run the preamplifier's schematic, because the six undrawn slices use it, with
 the latch extracted.
 
+The row latch_delay comes from the latch bench, which strobes one extracted
+latch with a 100 ps edge through 50 Ohm and holds its inputs at VDD - 0.3 V.
+The phase generator's own strobe, which drives the tails and precharge
+gates of seven latches, rises more slowly, so the decision in the channel
+takes longer than the row's figure.
+
 A row holds at every corner unless its corner list is shorter, and the Worst
 column gives its figure at the corner with the least margin. Stretch rows
 gate nothing. The model's rows (model_agree and model_latch_term) come from
@@ -462,14 +470,17 @@ million conversions is out of reach. ``make linearity`` runs the model bench
 at each corner, draws the seven thresholds from the model's distributions
 with a fixed seed, and passes a slow ramp and a sine, both beyond the
 +/-28 mV window, of 1,048,576 samples each through them. Its figures and the
-run that made them are in doc/model.rst (DNL and INL).
+run that made them are in doc/model.rst (DNL and INL). That run, with commit
+fad9ca8, predates the clearing window (PHI4 and the output equaliser), the
+1 um latch precharge and MODE100, and has not been repeated on the shipped
+circuit.
 
 .. figure:: linearity.png
    :width: 100%
 
    DNL and INL of each code at the four corners from the model, for one draw
-   of the thresholds and a ramp of 1,048,576 samples (``make linearity``, see
-   doc/model.rst for the run).
+   of the thresholds and a ramp of 1,048,576 samples (``make linearity`` with
+   commit fad9ca8, before the clearing window; see doc/model.rst).
 
 The drawn slice
 ---------------
@@ -534,8 +545,10 @@ longer PHI1S. alpha times gain read 4.84 against 5. Neither has been rerun.
 
 The alpha and overdrive_settled rows judge the preamplifier's schematic. The
 extracted preamplifier in its own bench (``signoff sim``, with the 40 um
-latch pair of that time) gave alpha 0.841 at ff_cold and 87 percent settled
-at ss_hot, below the 0.85 and 90 percent that the budget assumes.
+latch pair of that time, before the clearing window and its output
+equaliser) gave alpha 0.841 at ff_cold and 87 percent settled at ss_hot,
+below the 0.85 and 90 percent that the budget assumes. It has not been rerun
+on the shipped preamplifier.
 
 The switch_stress row takes all six pairs of the kit's 1.6 V list (VGS, VGD,
 VDS, VGB, VDB and VSB) of every device in the switches bench. A gate more

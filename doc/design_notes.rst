@@ -60,10 +60,10 @@ Memory of 450 to 520 uV at ss_hot, read at PHI3
    when the short and the input lines turned on, and the pins were still
    settling when a 4 ns PHI1S ended. A 4 um short, about 2 kOhm at ss_hot,
    let the top plates follow the pins. The short is now 16 um PMOS and 4 um
-   NMOS, and PHI1 ends 0.5 to 0.9 ns after CLK falls. A PHI1S that lasted
-   until the pins had settled (52 kOhm and 100 fF) brought the memory to 5 uV
-   at tt and 70 uV at ss_hot (schematic), but it broke the threshold rows, as
-   the next note shows. The analysis and the attempts are in
+   NMOS, and PHI1 ends after CLK falls through two slow inverters of the
+   phase generator. A PHI1S that lasted until the pins had settled (52 kOhm
+   and 100 fF) brought the memory to 5 uV at tt and 70 uV at ss_hot
+   (schematic), but it broke the threshold rows, as the next note shows. The analysis and the attempts are in
    doc/attempts/memory.rst.
 
 Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short

@@ -119,9 +119,9 @@ the memory deck.
        decision.
      - medium
      - CLKO rises as PHI1 falls, near the middle of the time T holds a
-       decision. PHI1 ends 0.5 to 0.9 ns after CLK falls, and PHI3 strikes
-       4 ns after the reference lines at tt. The ramp check reads each code in the second
-       half of the next cycle.
+       decision. PHI1 ends after CLK falls, through the phase generator's
+       gates, and PHI3 strikes 4 ns after the reference lines at tt. The ramp
+       check reads each code in the second half of the next cycle.
      - ``clkgen`` (clko_lead_ns, phi3_width_ns as row strobe_width,
        short_after_g1_ns); ``ramp``; ``memory``
    * - S1

@@ -114,7 +114,11 @@ seven slices (row model_agree, 1 mV).
 The figures below come from the four runs that ``make -j3 linearity`` made
 with commit fad9ca8 (``signoff sim ... model``, the drawn +24 mV slice and
 every latch extracted, the other preamplifiers and the arrays schematic),
-which gave the same figures as the first runs with commit 8767808.
+which gave the same figures as the first runs with commit 8767808. Commit
+fad9ca8 predates the clearing window (PHI4 and the output equaliser), the
+1 um latch precharge and MODE100, and these runs have not been repeated on
+the shipped circuit; the model rows of the shipped circuit are in the
+datasheet's rows tables, from a clean-clone CI run.
 Core-seconds are the sum of the four ngspice runs of the bench, three run
 side by side.
 
@@ -180,7 +184,7 @@ build/linearity/summary.csv (corner, record, samples, off_by_one_share,
 worst_dnl_lsb, worst_inl_lsb).
 
 The results of the same run (model, ``make -j3 linearity`` with commit
-fad9ca8):
+fad9ca8, before the clearing window and not repeated since):
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ XMMP MODEB MODE100 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88
 XI1 CLK CLKB VDD VSS clkgen_inv wn=0.5u wp=1u $ 3 fF on the bench clock
 XI2 CLKB CLKI VDD VSS clkgen_inv wn=0.5u wp=1u
 
-* Phase 1 starts only once PHI2D and PHI3 are low, and ends 0.5 to 0.9 ns after CLK falls
+* Phase 1 starts only once PHI2D and PHI3 are low, and ends after CLK falls through XI14, XI15 and the NOR
 XI14 CLKB CLKBX VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u $ delays only the fall of phase 1, the rise waits for PHI2D
 XI15 CLKBX CLKBD VDD VSS clkgen_inv wn=0.3u wp=0.6u l=0.4u
 XG1 CLKBD PHI2D PHI3 N1 VDD VSS clkgen_nor3

@@ -95,10 +95,10 @@ Attempts after the analysis
    non-overlap gap, followed the top plates by up to 80 mV, which then reached
    the input pins.
 7. Attempt 5 with the extension made by two slow inverters in place of the RC
-   delay (0.5 to 0.9 ns after CLK falls), PHI1S from a 100 um delay resistor,
-   and the 16 um short. Memory 5 uV at tt, 70 and 61 uV at ss_hot, 13 uV at
-   ss_cold (schematic), and 87 uV at ss_hot with the drawn slice and latch
-   extracted. PHI3 stays high 3.7 ns or more at every corner.
+   delay, PHI1S from a 100 um delay resistor, and the 16 um short. Memory
+   5 uV at tt, 70 and 61 uV at ss_hot, 13 uV at ss_cold (schematic), and
+   87 uV at ss_hot with the drawn slice and latch extracted. PHI3 stays high
+   3.7 ns or more at every corner.
 8. The same circuit with PHI1S from an 80 um delay resistor. Attempt 7 had
    met this row, but in the clean-clone CI run its threshold rows failed at
    ss_hot and ss_cold: its short ended 3.4 ns before PHI1 fell at ss_hot,

@@ -68,16 +68,19 @@ that run was 1.65 to 1.8 times faster than the one of the CI of b94ce11
 | Encoder through the stock flow: violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; setup 0.393 and 0.461 ns, hold 0.771 and 0.321 ns | slow and fast Liberty corners | routed | CI of 086f91d | met |
 
 The extracted preamplifier, run in its own bench (`signoff sim`, work tree)
-with the 40 um latch pair, gives alpha 0.841 at ff_cold and 87 percent
-settling 3.5 ns after the reference lines at ss_hot, below the 0.85 and 90
-percent that the budget assumed. The rows alpha and
+with the 40 um latch pair of that time, before the clearing window and its
+output equaliser, gave alpha 0.841 at ff_cold and 87 percent settling 3.5 ns
+after the reference lines at ss_hot, below the 0.85 and 90 percent that the
+budget assumed; it has not been rerun on the shipped preamplifier. The rows alpha and
 overdrive_settled judge its schematic, because the six undrawn slices use it.
 The encoder's power comes from the flow's power report at the ramp's
 activity. doc/datasheet.rst is the user guide, with the error budget of each
 slice at each corner, and doc/model.rst describes the threshold model, its
 agreement with the transistors and the DNL and INL that it predicts over long
 records (worst DNL -0.123 LSB and INL +0.131 LSB at ff_cold, no sample off by
-more than one code, model, `make -j3 linearity` with commit fad9ca8).
+more than one code, model, `make -j3 linearity` with commit fad9ca8, which
+predates the clearing window, the 1 um latch precharge and MODE100; not
+rerun since).
 
 ## Ports
 
