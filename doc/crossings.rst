@@ -38,9 +38,12 @@ Results
 Every figure below comes from the run of ``make crossings`` on the work tree
 of commit 5bdf657, with the schematics of the blocks and the drawn latch
 extracted. That circuit held the top-plate short about 3 ns longer (PHI1S
-from a 100 um delay resistor) and drove PHI3 at full strength. The clkgen,
-switches and memory rows contain the phase generator and were not run again
-on the final circuit, where the short is shorter and the memory higher.
+from a 100 um delay resistor) and drove PHI3 at full strength, and it
+predates the clearing window (PHI4 and the output equaliser), the 1 um latch
+precharge and MODE100. None of the crossings has been run again on the
+shipped circuit. Of the figures below only alpha_gain at ff_hot_low is also
+a row, alpha_gain_hot_low, which read 3.65 in the clean-clone CI of commit
+c32825a.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +161,12 @@ row, and is listed in signoff/pending under the same row.
 
 The memory of the last sample reaches 316 uV with slow transistors and bcs
 passives at 125 C. The top-plate short is timed by an rppd and a MIM
-capacitor, which are at their low end there, so it ends 1.9 ns sooner after the input lines rise than at ss_hot (3.64 against 5.50 ns)
-while the slow phi1 loop still needs the time. It is listed in
-signoff/pending under the memory row. A short timed from the clock's half period, or from the
-same kind of devices as the loop, would follow the loop better.
+capacitor, which are at their low end there, so it ends 1.9 ns sooner after
+the input lines rise than at ss_hot (3.64 against 5.50 ns) while the slow phi1
+loop still needs the time. The memory row is met at the four signed-off
+corners of the shipped circuit, so it is not in signoff/pending, and this
+crossing has not been measured with the clearing window. A short timed from
+the clock's half period, or from the same kind of devices as the loop, would
+follow the loop better.
 
 None of these blocks is mended yet.

@@ -144,7 +144,8 @@ and best-case passives.
      - sunk by the pin
    * - Clock
      - 50 MS/s, 50 % duty
-     - 100 MS/s is a stretch goal and is not met
+     - 100 MS/s (MODE100) is a stretch goal: its ramp produces every code,
+       and its storage window misses at ss_hot (Known misses)
    * - Source impedance
      - 100 Ohm or less on VINP and VINN, 50 Ohm or less on REFP and REFN
      -
@@ -205,7 +206,10 @@ CODE, OVER and UNDER on the next rising edge of CLKO and keeps half the
 period for its own logic, so the codes settle within 10 ns of CLKO.
 
 The table gives the phase generator's rows in the order of the cycle, each at
-its worst corner, from the clkgen, switches and latch benches.
+its worst corner, from the clkgen, switches and latch benches. The
+latch_delay figure is the latch bench's, with a 100 ps strobe edge and the
+inputs at VDD - 0.3 V; the phase generator's own strobe is slower, so the
+decision in the channel takes longer (Measured performance).
 
 .. include:: datasheet_rows.rst
    :start-after: .. part: timing
@@ -237,15 +241,16 @@ has not been simulated.
      - 50 MS/s
      - 10 uA a unit
      - about 3 ns and 4 ns
-     - 2.43 ns
+     - 2.45 ns
    * - high
      - 100 MS/s
      - about 22 uA a unit
      - about 1.5 ns each
-     - 1.80 ns
+     - 1.81 ns
 
-The loop time constants come from the stability bench (schematic,
-``signoff sim``), and the power at each rate is in the rows tables.
+The loop time constants are printed by the stability bench (schematic
+preamplifier) in the clean-clone CI of commit c32825a, and the power at each
+rate is in the rows tables.
 
 Encoder
 -------
@@ -312,7 +317,7 @@ derates, and adds a hold buffer on RST_N. Its power comes from the routed
 netlist and its parasitics, with CLKO at 50 MHz, each bit of T switching as
 it does in the ramp (one transition in 69 samples) and RST_N held high.
 
-The encoder's rows come from the clean-clone CI of commit 086f91d, like the
+The encoder's rows come from the clean-clone CI of commit c32825a, like the
 other rows, and every one is met. The same figures came from single
 ``signoff sim`` runs of each bench on the project's tree:
 
@@ -369,10 +374,12 @@ Measured performance
 --------------------
 
 Every figure in the tables below comes from the clean-clone CI of commit
-086f91d, which ended SIGNOFF OPEN for signoff/seavane.toml (every failed row
-pending) and SIGNOFF PASS for signoff/slice_p3.toml. ``make record`` wrote
-the run's figures to doc/data and ``make datasheet`` writes the tables from
-them, so a later run refreshes them with::
+c32825a, the shipped circuit, which ended SIGNOFF OPEN for
+signoff/seavane.toml (47 of 50 items met; switch_stress, switch_tau and
+alpha_gain_hot_low missed and pending) and SIGNOFF PASS for
+signoff/slice_p3.toml. ``make record`` wrote the run's figures to doc/data
+and ``make datasheet`` writes the tables from them, so a later run refreshes
+them with::
 
    make record FROM=build/signoff RUN="clean-clone CI of commit HASH"
    make datasheet
@@ -388,7 +395,11 @@ block from its schematic, "drawn cell extracted" is the latch alone in its
 own bench, and "extracted layout" is the drawn slice alone. The clkgen and
 switches benches contain no drawn block. The preamp and stability benches
 run the preamplifier's schematic, because the six undrawn slices use it, with
-the latch extracted.
+the latch extracted. At ss_cold ngspice found the operating point of every
+bench that runs the phase generator (clkgen, switches, thresholds, cm,
+memory, ramp, ramp100, the model's decks and the drawn slice's own bench)
+only through its transient fallback (design notes, Operating point fails at
+ss_cold).
 
 The row latch_delay comes from the latch bench, which strobes one extracted
 latch with a 100 ps edge through 50 Ohm and holds its inputs at VDD - 0.3 V.
@@ -419,7 +430,7 @@ each slice at each corner.
 
    Threshold error of the seven slices at the four corners: the mean of 20
    mismatch samples (dot) and mean plus and minus 3 sigma (bar) against the
-   +/-4 mV limit. Clean-clone CI of commit 086f91d, transistors, schematic
+   +/-4 mV limit. Clean-clone CI of commit c32825a, transistors, schematic
    with the drawn +24 mV slice and the latches extracted.
 
 .. figure:: ramp_transfer.png
@@ -427,9 +438,10 @@ each slice at each corner.
 
    Code and flags of the whole channel with the encoder acting, for a ramp of
    1 mV a sample over +/-34 mV at 50 MS/s and tt, against the ideal
-   quantiser. At +8 mV, exactly on a threshold, the channel gives code 5
-   where the ideal gives 4. Clean-clone CI of commit 086f91d, transistors,
-   schematic with the drawn +24 mV slice and the latches extracted.
+   quantiser. At +8, +16 and +24 mV, each exactly on a threshold, the
+   channel gives the code above the ideal's (5, 6 and 7 against 4, 5 and 6).
+   Clean-clone CI of commit c32825a, transistors, schematic with the drawn
+   +24 mV slice and the latches extracted.
 
 Error budget
 ------------
@@ -506,7 +518,7 @@ Known misses
 ------------
 
 The rows below are not met and stand in signoff/pending, unless marked as a
-stretch. Figures are from the clean-clone CI of commit 086f91d unless another
+stretch. Figures are from the clean-clone CI of commit c32825a unless another
 run is named.
 
 switch_stress
@@ -524,7 +536,7 @@ switch_tau
    0.01 uV on the bottom plates when PHI1 falls (switch_settle).
 
 alpha_gain_hot_low
-   alpha times gain is 3.62 against 5 with fast transistors at 125 C and
+   alpha times gain is 3.65 against 5 with fast transistors at 125 C and
    1.08 V (preamp bench, schematic preamplifier). This crossing of the
    specification's ranges lies outside the four corners and was found by
    ``make crossings`` (Crossing corners). The preamplifier's gain falls with
@@ -532,9 +544,9 @@ alpha_gain_hot_low
 
 storage_window_100 (stretch)
    In MODE100 the phase-1 storage window (PHI1S falling to PHI1 falling) is
-   1.24 ns at ss_hot against 1.48 ns in the clkgen bench (schematic,
-   ``signoff sim``), because the clearing window holds the reference lines
-   until after the strobe. The ramp at 100 MS/s still produces every code.
+   1.23 ns at ss_hot against 1.48 ns in the clkgen bench (schematic),
+   because the clearing window holds the reference lines until after the
+   strobe. The ramp at 100 MS/s still produces every code.
 
 Two more crossings miss a row's limit without being rows, because the
 passives' corner is not a row parameter. Both come from ``make crossings``
@@ -554,17 +566,16 @@ The switch_stress row takes all six pairs of the kit's 1.6 V list (VGS, VGD,
 VDS, VGB, VDB and VSB) of every device in the switches bench. A gate more
 than 1.6 V from its bulk counts as its VGS and VGD at the instants when its
 channel is inverted from end to end, as for the array switches and XM4 and
-XM6 of each bootstrapped line while the line is high (up to 1.97 V at
+XM6 of each bootstrapped line while the line is high (up to 1.98 V at
 ff_cold). The bench prints how many device-instants it counted that way. The
-n+ regions on each line (the drain of XM8 and the source of XM11) reach
-1.98 V to the substrate at ff_cold, so the row is missed and stands in
-signoff/pending. Note also two
-stresses that the rows do not judge (design notes, Phase generator and
-bootstrapped lines). At turn-off the bottom plate of each bootstrap
-capacitor falls to -0.26 V (-0.34 V at ss_cold) for about 0.2 ns and
-forward-biases the n+ regions on that node into the substrate. The n-wells
-of the bootstrap PMOS devices follow the capacitor's top plate and reach
-1.97 V above the substrate at ff_cold. The kit lists no limit for a well to
-the substrate, and they are not mended, because a line that meets
-gate_margin at a 0.767 V pin and 1.32 V rises to at least 1.96 V and the
-PMOS that passes it needs its well at least as high.
+n+ regions on each line (the drain of XM8 and the source of XM11) reach 1.98
+V to the substrate at ff_cold, so the row is missed and stands in
+signoff/pending. Note also two stresses that the rows do not judge (design
+notes, Phase generator and bootstrapped lines). At turn-off the bottom plate
+of each bootstrap capacitor falls to -0.26 to -0.27 V (-0.34 V at ss_cold)
+for about 0.2 ns and forward-biases the n+ regions on that node into the
+substrate. The n-wells of the bootstrap PMOS devices follow the capacitor's
+top plate and reach 1.98 V above the substrate at ff_cold. The kit lists no
+limit for a well to the substrate, and they are not mended, because a line
+that meets gate_margin at a 0.767 V pin and 1.32 V rises to at least 1.96 V
+and the PMOS that passes it needs its well at least as high.

@@ -127,14 +127,14 @@ Bottom plate pulled below ground at turn-on
 
 Bootstrap bottom plate below ground at turn-off
    The note above once claimed about 50 mV of undershoot. The ``switches``
-   bench (undershoot_v, schematic) shows the bootstrap capacitor's bottom
-   plate at -0.26 V at tt, ss_hot and ff_cold and -0.34 V at ss_cold, at
-   turn-off: the line falls through 1.0 V 0.36 ns before the release driver
-   turns the bottom-plate pull-down on, and the plate floats meanwhile. The
-   n+ regions on that node (XM2 and XM4 drains, XM6 and XM7 sources) are then
-   forward-biased into the substrate for about 0.2 ns. The array plates
-   themselves never go below VSS (lowest +0.21 V at ff_cold). This is not
-   mended yet.
+   bench (undershoot_v, schematic, clean-clone CI of commit c32825a) shows the
+   bootstrap capacitor's bottom plate at -0.26 to -0.27 V at tt, ss_hot and
+   ff_cold and -0.34 V at ss_cold, at turn-off: the line falls through 1.0 V
+   0.36 ns before the release driver turns the bottom-plate pull-down on, and
+   the plate floats meanwhile. The n+ regions on that node (XM2 and XM4
+   drains, XM6 and XM7 sources) are then forward-biased into the substrate for
+   about 0.2 ns. The array plates themselves never go below VSS (lowest
+   +0.21 V at ff_cold). This is not mended yet.
 
 Devices beyond 1.6 V across gate and bulk or a junction
    The switches bench takes all six pairs of the kit's list (VGS, VGD, VDS,
@@ -157,11 +157,12 @@ Devices beyond 1.6 V across gate and bulk or a junction
    24,000 solver iterations against 6,300 without it, and the memory run at
    ss_cold found no operating point.
 
-   The n-wells of XM1, XM3 and XM5 sit on TOP and reach 1.97 V above the
-   substrate at ff_cold. They are not mended. The kit lists no limit for a
-   well to the substrate, and a line that meets gate_margin at a 0.767 V pin
-   and 1.32 V rises to at least 1.96 V through a PMOS whose well is as high.
-   An sg13_hv_pmos is drawn in the same NWell and would not change this.
+   The n-wells of XM1, XM3 and XM5 sit on TOP and reach 1.98 V above the
+   substrate at ff_cold (clean-clone CI of commit c32825a). They are not
+   mended. The kit lists no limit for a well to the substrate, and a line that
+   meets gate_margin at a 0.767 V pin and 1.32 V rises to at least 1.96 V
+   through a PMOS whose well is as high. An sg13_hv_pmos is drawn in the same
+   NWell and would not change this.
 
 PHI1 opened only 0.14 ns ahead of the input lines at ff_cold
    Faster turn-off of the lines ate the gap. Two inverters of L = 0.4 um in the
@@ -171,14 +172,16 @@ Operating point fails at ss_cold
    The phase generator and the bootstrapped lines have no convergent operating
    point at ss_cold with VDD applied at once, so every transient bench ramps
    VDD from zero in 1 ns, and at ss_cold ngspice falls back to its transient
-   operating point in the thresholds, memory and switches benches. A start in
-   phase 1 at full supply (CLK held high until its first fall, every node
+   operating point in every bench that runs the phase generator (clkgen,
+   switches, thresholds, cm, memory, ramp, ramp100, the model's decks and the
+   drawn slice's own bench, in the clean-clone CI of commit c32825a). A start
+   in phase 1 at full supply (CLK held high until its first fall, every node
    shunted with 1 TOhm, T0 to T6 set low) converged without the fallback and
-   left the nominal thresholds at tt and ss_cold where they were, but with
-   the clearing window in place the first 100 ns of a nominal thresholds run
-   at ss_hot took 47,000 solver iterations against 6,300 from the ramped
-   start, so the ramped start is kept. No thresholds run from two starts has
-   been compared on the final circuit.
+   left the nominal thresholds at tt and ss_cold where they were, but with the
+   clearing window in place the first 100 ns of a nominal thresholds run at
+   ss_hot took 47,000 solver iterations against 6,300 from the ramped start,
+   so the ramped start is kept. No thresholds run from two starts has been
+   compared on the final circuit.
 
 PHI3 delay spreads from 2.7 to 5.0 ns
    The rppd and MIM spread alone is -20 to +23 percent, and the detecting
@@ -543,6 +546,14 @@ Sparse 1.3 solver and on a slower machine (both below).
      -
      - about 14,250
      - about 28,000
+
+The CI of commit c32825a, the circuit with the clearing window and MODE100,
+took 3,918 s (65.3 minutes): about 20 s to install, build and test, 3,663 s
+in the channel's spec stage and 236 s for its four planted faults, with the
+drawn slice's configuration beside it. The CI of commit 9f6ee8c, with the
+same circuit and benches, took 3,250 s (54.2 minutes). The core-seconds of
+these two runs have not been summed by bench, so the table above is of the
+circuit before the clearing window.
 
 The CI of commit 086f91d took 1,950 s (32.5 minutes): 15 s to install,
 build and test, 1,811 s in the channel's spec stage, which kept 7.8 cores
