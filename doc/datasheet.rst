@@ -178,9 +178,8 @@ half. The phase generator makes every phase from CLK in this order:
 #. PHI3 rises about 4 ns after the reference lines at tt (42 kOhm and
    100 fF in the clkgen schematic, design notes, Channel), once the
    overdrive has settled, and strobes the latch. The latch decides and its
-   SR stage holds T. Row latch_delay gives the decision time in the latch
-   bench, whose strobe is faster than the phase generator's (Measured
-   performance), so in the channel the decision takes longer.
+   SR stage holds T (row latch_delay; Measured performance says how it is
+   measured).
 #. PHI4 rises once the latch has decided (a further 12.5 kOhm and 100 fF
    after PHI3) and clears the slice for the next sample: it closes an
    equaliser across the preamplifier outputs and, through the PHI1S line,
@@ -207,9 +206,8 @@ period for its own logic, so the codes settle within 10 ns of CLKO.
 
 The table gives the phase generator's rows in the order of the cycle, each at
 its worst corner, from the clkgen, switches and latch benches. The
-latch_delay figure is the latch bench's, with a 100 ps strobe edge and the
-inputs at VDD - 0.3 V; the phase generator's own strobe is slower, so the
-decision in the channel takes longer (Measured performance).
+latch_delay figure comes from the latch bench, whose strobe is faster than
+the channel's (Measured performance).
 
 .. include:: datasheet_rows.rst
    :start-after: .. part: timing
@@ -568,8 +566,8 @@ than 1.6 V from its bulk counts as its VGS and VGD at the instants when its
 channel is inverted from end to end, as for the array switches and XM4 and
 XM6 of each bootstrapped line while the line is high (up to 1.98 V at
 ff_cold). The bench prints how many device-instants it counted that way. The
-n+ regions on each line (the drain of XM8 and the source of XM11) reach 1.98
-V to the substrate at ff_cold, so the row is missed and stands in
+n+ regions on each line (the drain of XM8 and the source of XM11) reach
+1.98 V to the substrate at ff_cold, so the row is missed and stands in
 signoff/pending. Note also two stresses that the rows do not judge (design
 notes, Phase generator and bootstrapped lines). At turn-off the bottom plate
 of each bootstrap capacitor falls to -0.26 to -0.27 V (-0.34 V at ss_cold)

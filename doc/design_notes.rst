@@ -58,13 +58,13 @@ Memory of 150 uV at tt and 366 uV at ss_cold, from start-up
 Memory of 450 to 520 uV at ss_hot, read at PHI3
    The last sample's residue on the top plates reached the shared input pins
    when the short and the input lines turned on, and the pins were still
-   settling when a 4 ns PHI1S ended. A 4 um short, about 2 kOhm at ss_hot,
-   let the top plates follow the pins. The short is now 16 um PMOS and 4 um
-   NMOS, and PHI1 ends after CLK falls through two slow inverters of the
-   phase generator. A PHI1S that lasted until the pins had settled (52 kOhm
-   and 100 fF) brought the memory to 5 uV at tt and 70 uV at ss_hot
-   (schematic), but it broke the threshold rows, as the next note shows. The analysis and the attempts are in
-   doc/attempts/memory.rst.
+   settling when a 4 ns PHI1S ended. A 4 um short, about 2 kOhm at ss_hot, let
+   the top plates follow the pins. The short is now 16 um PMOS and 4 um NMOS,
+   and PHI1 ends after CLK falls through two slow inverters of the phase
+   generator. A PHI1S that lasted until the pins had settled (52 kOhm and
+   100 fF) brought the memory to 5 uV at tt and 70 uV at ss_hot
+   (schematic), but it broke the threshold rows, as the next note shows. The
+   analysis and the attempts are in doc/attempts/memory.rst.
 
 Threshold sigma of 1.0 to 1.4 mV at ss_hot with the longest short
    A short that ends 3.4 ns before PHI1 falls at ss_hot leaves the loop too
