@@ -501,7 +501,9 @@ side's 16 units form a 4 by 4 core inside a ring of dummy units, with group
 B placed about the core's centre, and the two halves of the slice are mirror
 images, so either top plate sees the same wiring. The
 extraction finds no coupling from either top plate to a bootstrapped line or
-to PHI3 (design notes, Drawn slice).
+to PHI3 (design notes, Drawn slice). Every part of each NMOS in the drawn
+cells lies within 17 um of a substrate tie, inside the 20 um of the kit's
+latch-up rule LU.b.
 
 .. figure:: slice_p3.png
    :width: 60%

@@ -449,6 +449,20 @@ Top plates
    the preamplifier outputs, 0.19 and 0.34 fF to PHI1S and PHI1SB, and 0.03 fF
    or less to every other net. The two plates differ by 0.06 fF in total.
 
+Substrate ties
+   LU.b asks that every part of an NMOS's N+ active lie within 20 um of a
+   substrate tie. The kit's KLayout deck, which the sign-off runs, passes an
+   N+ active shape when any part of it comes within that reach, so it does
+   not find a shape whose far end lies beyond it. The preamplifier's ties are
+   the bottom rail, the middle band and a strip beside each equaliser half,
+   joined to the VSS drops at its sides. The strips serve the equaliser
+   halves, whose upper ends lie 20 to 24 um from the middle band. Every part
+   of every N+ active outside the wells lies within 8.4 um of a ptap in the
+   latch and within 16.9 um in the preamplifier and in the whole slice: the
+   ptaps, grown in KLayout by a 64-sided polygon inside a circle of that
+   radius, cover it (the GDS of this layout from ``make layout``, a run
+   outside the sign-off, not part of CI).
+
 Couplings to the boosted lines and PHI3
    The extraction finds no element from either top plate to G1P, G1N, G2P,
    G2N, PHI3 or PHI3B. The lines run below the Metal4 VSS band and the phases

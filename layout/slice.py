@@ -735,6 +735,15 @@ def draw_preamp(layout):
     equaliser[1].strap([0, 2], y_eqm)
     hline(cell, "Metal2", -half, half, y_phi4)
 
+    # The upper ends of the equaliser halves lie more than 20 um above the middle band's tie,
+    # which LU.b does not allow for any part of an NMOS: tie the substrate beside them with a
+    # strip out to the VSS drop at each side, level with their centre
+    x_eq_tap = 4.6
+    y_eq_tap = (equaliser[1].bottom + equaliser[1].top) / 2 - 0.3
+    for sign in (-1, 1):
+        place(cell, pcell(layout, "ptap1", w=f"{x_vss - x_eq_tap:.3f}u", l="0.6u"), x_eq_tap, y_eq_tap, sign)
+        vline(cell, "Metal1", sign * x_vss, y_mid_tap, y_eq_tap + 0.6, 0.5)
+
     # Turn the EQM pull-up so that its strips cross the axis and it is its own mirror image
     y_pull_tap = y_phi4 + 0.3
     y_pull = y_pull_tap + 2.0
