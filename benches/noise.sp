@@ -3,7 +3,7 @@ Seavane input-referred noise, estimated from .noise in each phase
 .include $ROOT/spice/slice.sp
 
 * ngspice runs .noise only on its Sparse 1.3 solver ("Noise simulation is not (yet) supported
-* with 'option KLU'"), and the configuration selects KLU for the transients of the other benches
+* with 'option KLU'"), so the deck names it whatever solver the configuration's options give
 .option sparse
 
 .param cm=0.6 refcm=0.6

@@ -672,6 +672,25 @@ needed 64,635 iterations over 6,221 timepoints and took 275 s. At 3.4 times the
 thresholds bench's 8,778 core-seconds the CI would again pass 60 minutes,
 so the six other slices keep the schematic preamplifier.
 
+Both configurations run on Sparse 1.3. On KLU, the thresholds run at
+ff_cold, mismatch sample 2, of the clean-clone CI of commit 039039f stopped
+at 194.07 ns with "Timestep too small ... trouble with node clk": the step
+after 194.07 ns failed at every size down to 3e-22 s, and the row had no
+value, so the CI failed. Nothing in the channel moves then (a copy of that
+deck with the phase generator's nodes saved): CLK fell 3.6 ns before, every
+phase and gate output sits within 2 mV of its rail, and only the RC node D3
+of the strobe delay is rising, through 0.18 V. The bench's clk node sits at
+0 V behind 50 Ohm from a source at 0 V, and it is the first node of the
+matrix that no source sets, so the step failed in the solution as a whole,
+not at that node. The same deck on Sparse 1.3 runs through and gives the
+same seven threshold errors as the deck of the layout before its substrate
+ties, which ran through on KLU; that layout differs by 0.09 fF or less on
+the phase, bias and supply nets (Drawn slice, Substrate ties). Why KLU
+fails at that step was not traced further. Side by side on one machine,
+that earlier deck took 237 s on KLU and 291 s on Sparse 1.3 (ngspice's
+``rusage all``: 27,156 and 27,044 iterations, 210 and 231 s loading the
+devices).
+
 The layout fault is aimed at LVS, which takes seconds, the logic fault at the
 encoder's testbench, and the model fault at the model_budget bench, which
 skips the model's staircase. The runs start in the order of the rows, and
