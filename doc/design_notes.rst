@@ -672,24 +672,32 @@ needed 64,635 iterations over 6,221 timepoints and took 275 s. At 3.4 times the
 thresholds bench's 8,778 core-seconds the CI would again pass 60 minutes,
 so the six other slices keep the schematic preamplifier.
 
-Both configurations run on Sparse 1.3. On KLU, the thresholds run at
-ff_cold, mismatch sample 2, of the clean-clone CI of commit 039039f stopped
-at 194.07 ns with "Timestep too small ... trouble with node clk": the step
-after 194.07 ns failed at every size down to 3e-22 s, and the row had no
-value, so the CI failed. Nothing in the channel moves then (a copy of that
-deck with the phase generator's nodes saved): CLK fell 3.6 ns before, every
-phase and gate output sits within 2 mV of its rail, and only the RC node D3
-of the strobe delay is rising, through 0.18 V. The bench's clk node sits at
-0 V behind 50 Ohm from a source at 0 V, and it is the first node of the
-matrix that no source sets, so the step failed in the solution as a whole,
-not at that node. The same deck on Sparse 1.3 runs through and gives the
-same seven threshold errors as the deck of the layout before its substrate
-ties, which ran through on KLU; that layout differs by 0.09 fF or less on
-the phase, bias and supply nets (Drawn slice, Substrate ties). Why KLU
-fails at that step was not traced further. Side by side on one machine,
-that earlier deck took 237 s on KLU and 291 s on Sparse 1.3 (ngspice's
-``rusage all``: 27,156 and 27,044 iterations, 210 and 231 s loading the
-devices).
+Both configurations run on Sparse 1.3 with ``rshunt=1e12``, 1 pS from
+every node of the matrix to ground, the devices' internal nodes among them.
+Without the shunt, two thresholds runs stopped with "Timestep too small ...
+trouble with node clk" (time step 3.1e-22 s) and left their rows without a
+value: ff_cold, mismatch sample 2, at 194.07 ns on KLU (clean-clone CI of
+commit 039039f), and tt, sample 19, at 156.42 ns on Sparse 1.3 (clean-clone
+CI of commit 09bc92e). Nothing in the channel moves then (a copy of the
+ff_cold deck with the phase generator's nodes saved): CLK fell 3.6 ns
+before, every phase and gate output sits within 2 mV of its rail, and only
+the RC node D3 of the strobe delay is rising, through 0.18 V. The bench's
+clk node sits at 0 V behind 50 Ohm from a source at 0 V, with 20 fF, and it
+is the first node of the matrix that no source sets, so the step failed in
+the solution as a whole, not at that node. With the transient iteration
+limit raised to 100 (``itl4``) the ff_cold deck still stopped there, and
+ngspice then reported a singular matrix at the internal gate node GP of
+XMBP1 in the -24 mV slice's preamplifier; at the operating point it reports
+one at the noise node NOI of a switch in the 0 mV slice's array. The tt deck
+on KLU ran through, but needed 102,429 iterations in place of about 26,000
+and took 593 s. With the shunt, the ff_cold deck on KLU ran through in 165 s
+with 27,276 iterations, and the tt deck on Sparse 1.3 in 176 s with 25,743,
+each with the same seven threshold errors as the same deck without the shunt
+where that ran through (KLU at tt; Sparse 1.3 at ff_cold). The tt deck on KLU
+with the shunt took more than ten minutes, so the solver is Sparse 1.3.
+The shunt is a solver aid, not a circuit element: on a top plate of about
+0.84 pF at 0.6 V it draws 0.6 pA, which moves both plates about 14 uV in a
+20 ns cycle, and the two plates by under 1 uV for a 34 mV input.
 
 The layout fault is aimed at LVS, which takes seconds, the logic fault at the
 encoder's testbench, and the model fault at the model_budget bench, which

@@ -186,7 +186,8 @@ the memory deck.
        pass over +/-4.5 mV and a fine pass of 0.25 mV steps in one
        transient, the ramp benches run at the other benches' trtol, the two
        configurations are signed off side by side, ngspice runs on its
-       Sparse 1.3 solver (KLU stopped a run; design notes, CI time), a table of core-seconds for every bench is in the design
+       Sparse 1.3 solver with a 1 pS shunt on every node (design notes, CI
+       time), a table of core-seconds for every bench is in the design
        notes, the layout fault is aimed at LVS, and ``make test`` makes its
        own environment. A clean-clone CI took 32.5 minutes (commit 086f91d);
        on the slower machine of the CI of b94ce11 (64.6 minutes on Sparse
