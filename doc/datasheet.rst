@@ -247,7 +247,7 @@ has not been simulated.
      - 1.81 ns
 
 The loop time constants are printed by the stability bench (schematic
-preamplifier) in the clean-clone CI of commit c32825a, and the power at each
+preamplifier) in the clean-clone CI of commit aab212d, and the power at each
 rate is in the rows tables.
 
 Encoder
@@ -315,7 +315,7 @@ derates, and adds a hold buffer on RST_N. Its power comes from the routed
 netlist and its parasitics, with CLKO at 50 MHz, each bit of T switching as
 it does in the ramp (one transition in 69 samples) and RST_N held high.
 
-The encoder's rows come from the clean-clone CI of commit c32825a, like the
+The encoder's rows come from the clean-clone CI of commit aab212d, like the
 other rows, and every one is met. The same figures came from single
 ``signoff sim`` runs of each bench on the project's tree:
 
@@ -372,7 +372,7 @@ Measured performance
 --------------------
 
 Every figure in the tables below comes from the clean-clone CI of commit
-c32825a, the shipped circuit, which ended SIGNOFF OPEN for
+aab212d, the shipped circuit, which ended SIGNOFF OPEN for
 signoff/seavane.toml (47 of 50 items met; switch_stress, switch_tau and
 alpha_gain_hot_low missed and pending) and SIGNOFF PASS for
 signoff/slice_p3.toml. ``make record`` wrote the run's figures to doc/data
@@ -393,11 +393,9 @@ block from its schematic, "drawn cell extracted" is the latch alone in its
 own bench, and "extracted layout" is the drawn slice alone. The clkgen and
 switches benches contain no drawn block. The preamp and stability benches
 run the preamplifier's schematic, because the six undrawn slices use it, with
-the latch extracted. At ss_cold ngspice found the operating point of every
-bench that runs the phase generator (clkgen, switches, thresholds, cm,
-memory, ramp, ramp100, the model's decks and the drawn slice's own bench)
-only through its transient fallback (design notes, Operating point fails at
-ss_cold).
+the latch extracted. ngspice runs with 1 pS from every node to ground, a
+solver aid (design notes, CI time), and with it found every bench's
+operating point, at ss_cold too, without its transient fallback.
 
 The row latch_delay comes from the latch bench, which strobes one extracted
 latch with a 100 ps edge through 50 Ohm and holds its inputs at VDD - 0.3 V.
@@ -428,7 +426,7 @@ each slice at each corner.
 
    Threshold error of the seven slices at the four corners: the mean of 20
    mismatch samples (dot) and mean plus and minus 3 sigma (bar) against the
-   +/-4 mV limit. Clean-clone CI of commit c32825a, transistors, schematic
+   +/-4 mV limit. Clean-clone CI of commit aab212d, transistors, schematic
    with the drawn +24 mV slice and the latches extracted.
 
 .. figure:: ramp_transfer.png
@@ -438,7 +436,7 @@ each slice at each corner.
    1 mV a sample over +/-34 mV at 50 MS/s and tt, against the ideal
    quantiser. At +8, +16 and +24 mV, each exactly on a threshold, the
    channel gives the code above the ideal's (5, 6 and 7 against 4, 5 and 6).
-   Clean-clone CI of commit c32825a, transistors, schematic with the drawn
+   Clean-clone CI of commit aab212d, transistors, schematic with the drawn
    +24 mV slice and the latches extracted.
 
 Error budget
@@ -518,7 +516,7 @@ Known misses
 ------------
 
 The rows below are not met and stand in signoff/pending, unless marked as a
-stretch. Figures are from the clean-clone CI of commit c32825a unless another
+stretch. Figures are from the clean-clone CI of commit aab212d unless another
 run is named.
 
 switch_stress

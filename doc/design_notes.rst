@@ -171,10 +171,13 @@ PHI1 opened only 0.14 ns ahead of the input lines at ff_cold
 Operating point fails at ss_cold
    The phase generator and the bootstrapped lines have no convergent operating
    point at ss_cold with VDD applied at once, so every transient bench ramps
-   VDD from zero in 1 ns, and at ss_cold ngspice falls back to its transient
-   operating point in every bench that runs the phase generator (clkgen,
-   switches, thresholds, cm, memory, ramp, ramp100, the model's decks and the
-   drawn slice's own bench, in the clean-clone CI of commit c32825a). A start
+   VDD from zero in 1 ns. Without a node shunt, ngspice fell back to its
+   transient operating point at ss_cold in every bench that runs the phase
+   generator (clkgen, switches, thresholds, cm, memory, ramp, ramp100, the
+   model's decks and the drawn slice's own bench, in the clean-clone CI of
+   commit c32825a). With the 1 pS shunt on every node that both
+   configurations now set (CI time, below), the clean-clone CI of commit
+   aab212d found every bench's operating point without the fallback. A start
    in phase 1 at full supply (CLK held high until its first fall, every node
    shunted with 1 TOhm, T0 to T6 set low) converged without the fallback and
    left the nominal thresholds at tt and ss_cold where they were, but with the
@@ -561,13 +564,17 @@ Sparse 1.3 solver and on a slower machine (both below).
      - about 14,250
      - about 28,000
 
-The CI of commit c32825a, the circuit with the clearing window and MODE100,
-took 3,918 s (65.3 minutes): about 20 s to install, build and test, 3,663 s
-in the channel's spec stage and 236 s for its four planted faults, with the
-drawn slice's configuration beside it. The CI of commit 9f6ee8c, with the
-same circuit and benches, took 3,250 s (54.2 minutes). The core-seconds of
-these two runs have not been summed by bench, so the table above is of the
-circuit before the clearing window.
+The CI of commit aab212d, with the substrate ties beside the equaliser
+halves, Sparse 1.3 and the 1 pS node shunt (below), took 3,335 s
+(55.6 minutes): about 16 s to install, build and test, 3,099 s in the
+channel's spec stage and 220 s for its four planted faults, with the drawn
+slice's configuration beside it. The CI of commit c32825a, the circuit with
+the clearing window and MODE100 on KLU without the shunt, took 3,918 s
+(65.3 minutes): about 20 s to install, build and test, 3,663 s in the
+channel's spec stage and 236 s for its four planted faults. The CI of commit
+9f6ee8c, with the same circuit and benches as c32825a, took 3,250 s
+(54.2 minutes). The core-seconds of these three runs have not been summed by
+bench, so the table above is of the circuit before the clearing window.
 
 The CI of commit 086f91d took 1,950 s (32.5 minutes): 15 s to install,
 build and test, 1,811 s in the channel's spec stage, which kept 7.8 cores
@@ -694,7 +701,8 @@ and took 593 s. With the shunt, the ff_cold deck on KLU ran through in 165 s
 with 27,276 iterations, and the tt deck on Sparse 1.3 in 176 s with 25,743,
 each with the same seven threshold errors as the same deck without the shunt
 where that ran through (KLU at tt; Sparse 1.3 at ff_cold). The tt deck on KLU
-with the shunt took more than ten minutes, so the solver is Sparse 1.3.
+with the shunt had not finished after ten minutes and was stopped, so the
+solver is Sparse 1.3.
 The shunt is a solver aid, not a circuit element: on a top plate of about
 0.84 pF at 0.6 V it draws 0.6 pA, which moves both plates about 14 uV in a
 20 ns cycle, and the two plates by under 1 uV for a 34 mV input.

@@ -36,41 +36,41 @@ layout/slice.py and passes DRC and LVS. In the channel's benches that slice
 runs extracted whole and every slice's latch runs extracted; the other six
 preamplifiers, the arrays, the phase generator, the bootstrapped lines and the
 bias run as schematics. Every figure below comes from the clean-clone
-`.ci/run` of commit c32825a ("CI of c32825a" in the run column), the shipped
+`.ci/run` of commit aab212d ("CI of aab212d" in the run column), the shipped
 circuit with its clearing window, 1 um latch precharge and MODE100. That run
-took 65.3 minutes on 8 cores and ended SIGNOFF OPEN for signoff/seavane.toml
+took 55.6 minutes on 8 cores and ended SIGNOFF OPEN for signoff/seavane.toml
 (47 of 50 items met; switch_stress, switch_tau and alpha_gain_hot_low missed
 and on the pending list) and SIGNOFF PASS for signoff/slice_p3.toml, with all
-five planted faults caught. At ss_cold ngspice found the operating point of
-every bench that runs the phase generator only through its transient
-fallback (doc/design_notes.rst, Operating point fails at ss_cold).
+five planted faults caught. ngspice runs with 1 pS from every node to ground
+(doc/design_notes.rst, CI time), and with it found every bench's operating
+point, at ss_cold too, without its transient fallback.
 `signoff/pending` lists every row that is not met.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.64 mV (-16 mV slice) | ss_hot (tt +2.83, ss_cold +2.34, ff_cold +3.16 mV) | slice p3 and latches extracted | CI of c32825a | met |
-| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | CI of c32825a, signoff/slice_p3.toml | met |
-| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 91.0 % | ss_cold | preamp schematic, latch extracted | CI of c32825a | met |
-| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.5 mV | every corner | extracted | CI of c32825a | met |
-| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 162 uV | ss_hot | schematic | CI of c32825a | met, stretch met |
-| Latch valid after PHI3 at 1 mV | 3 ns | 2.12 ns | ss_hot, in the latch bench: 100 ps strobe edge, inputs at VDD - 0.3 V; the phase generator's own strobe is slower, so the decision in the channel takes longer | latch extracted | CI of c32825a | met |
-| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of c32825a | met |
-| Ramp at 100 MS/s (MODE100), codes never produced (stretch) | 0 | 0 | every corner | extracted | CI of c32825a | stretch met |
-| Phase-1 storage window at 100 MS/s, PHI1S falling to PHI1 falling (stretch) | 1.48 ns | 1.23 ns | ss_hot | schematic | CI of c32825a | stretch missed |
-| Power at 50 MS/s, channel without the encoder's logic, and the encoder | 1.1 mW | 0.941 mW and 22.5 to 34.4 uW, 0.976 mW at most together | tt (encoder: slow and fast Liberty corners at the ramp's activity) | extracted (encoder: routed) | CI of c32825a | met |
-| Phase margin of the phi1 loop, differential and common mode | 60 deg | 87.8 and 114.4 deg | ss_cold | preamp schematic | CI of c32825a | met |
-| Memory of a +/-34 mV sample at VIN | 100 uV | 57.3 uV | ss_hot (17.6 ss_cold, 8.0 tt, 9.1 ff_cold) | extracted | CI of c32825a | met |
-| Latch offset, sigma over 20 samples | 2.5 mV | 1.99 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of c32825a | met |
-| Largest VGS, VGD, VDS, VGB, VDB or VSB of any device in the switches bench | 1.6 V | 1.98 V (n+ on a bootstrapped line to the substrate) | ff_cold (1.77 V or more at every corner) | schematic | CI of c32825a | missed, pending |
-| Bottom plates' settling time constant | 0.5 ns | 0.775 ns | ss_hot (0.59 ns or more at every corner) | schematic | CI of c32825a | missed, pending |
-| Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of c32825a | met |
-| alpha times gain at fast transistors, 125 C and 1.08 V | 5 | 3.65 | that crossing alone | preamp schematic | CI of c32825a | missed, pending |
-| PHI3 high before the latch resets | 3.5 ns | 3.66 ns | ss_cold | schematic | CI of c32825a | met |
-| Clearing window: PHI4 after the decision, PHI4 before the reference lines fall, latch reset inside the window | 0.25, 0.9 and 0.5 ns | 0.476, 1.04 and 0.727 ns | ss_hot, ss_cold and ff_cold | schematic | CI of c32825a | met |
-| Model against transistors, mean threshold error of each slice | 1 mV | 0.225 mV (+24 mV slice) | ff_cold (tt 0.124, ss_hot 0.131, ss_cold 0.124 mV) | model; its staircase with slice p3 and latches extracted | CI of c32825a | met |
-| Latch offset sigma at VIN, worst slice | 0.5 mV | 0.371 mV | ss_hot | model, from the extracted latch | CI of c32825a | met |
-| Encoder testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL | CI of c32825a | met |
-| Encoder through the stock flow: violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; setup 0.393 and 0.461 ns, hold 0.771 and 0.321 ns | slow and fast Liberty corners | routed | CI of c32825a | met |
+| Threshold error, mean +/- 3 sigma, 20 samples | +/-4 mV | +3.64 mV (-16 mV slice) | ss_hot (tt +2.83, ss_cold +2.43, ff_cold +3.09 mV) | slice p3 and latches extracted | CI of aab212d | met |
+| Drawn +24 mV slice alone, nominal | +/-4 mV | -0.875 mV | ff_cold | extracted | CI of aab212d, signoff/slice_p3.toml | met |
+| Overdrive settled 3.5 ns after the reference lines rise | 90 % | 91.0 % | ss_cold | preamp schematic, latch extracted | CI of aab212d | met |
+| Threshold movement, input common mode 0.45 to 0.75 V | 1 mV | 0.5 mV | every corner | extracted | CI of aab212d | met |
+| Input-referred noise with kT/C, estimated from .noise | 400 uV (stretch 250) | 162 uV | ss_hot | schematic | CI of aab212d | met, stretch met |
+| Latch valid after PHI3 at 1 mV | 3 ns | 2.12 ns | ss_hot, in the latch bench: 100 ps strobe edge, inputs at VDD - 0.3 V; the phase generator's own strobe is slower, so the decision in the channel takes longer | latch extracted | CI of aab212d | met |
+| Ramp at 50 MS/s, code errors and missing codes | 0 | 0 | every corner | extracted | CI of aab212d | met |
+| Ramp at 100 MS/s (MODE100), codes never produced (stretch) | 0 | 0 | every corner | extracted | CI of aab212d | stretch met |
+| Phase-1 storage window at 100 MS/s, PHI1S falling to PHI1 falling (stretch) | 1.48 ns | 1.23 ns | ss_hot | schematic | CI of aab212d | stretch missed |
+| Power at 50 MS/s, channel without the encoder's logic, and the encoder | 1.1 mW | 0.941 mW and 22.5 to 34.4 uW, 0.976 mW at most together | tt (encoder: slow and fast Liberty corners at the ramp's activity) | extracted (encoder: routed) | CI of aab212d | met |
+| Phase margin of the phi1 loop, differential and common mode | 60 deg | 87.8 and 114.4 deg | ss_cold | preamp schematic | CI of aab212d | met |
+| Memory of a +/-34 mV sample at VIN | 100 uV | 58.0 uV | ss_hot (17.7 ss_cold, 7.1 tt, 15.1 ff_cold) | extracted | CI of aab212d | met |
+| Latch offset, sigma over 20 samples | 2.5 mV | 1.99 mV | tt, the one corner the sign-off runs it at | latch extracted | CI of aab212d | met |
+| Largest VGS, VGD, VDS, VGB, VDB or VSB of any device in the switches bench | 1.6 V | 1.98 V (n+ on a bootstrapped line to the substrate) | ff_cold (1.77 V or more at every corner) | schematic | CI of aab212d | missed, pending |
+| Bottom plates' settling time constant | 0.5 ns | 0.775 ns | ss_hot (0.59 ns or more at every corner) | schematic | CI of aab212d | missed, pending |
+| Bottom plate's residual of a 68 mV step | 10 uV | under 0.0001 uV | ss_hot | schematic | CI of aab212d | met |
+| alpha times gain at fast transistors, 125 C and 1.08 V | 5 | 3.65 | that crossing alone | preamp schematic | CI of aab212d | missed, pending |
+| PHI3 high before the latch resets | 3.5 ns | 3.66 ns | ss_cold | schematic | CI of aab212d | met |
+| Clearing window: PHI4 after the decision, PHI4 before the reference lines fall, latch reset inside the window | 0.25, 0.9 and 0.5 ns | 0.476, 1.04 and 0.727 ns | ss_hot, ss_cold and ff_cold | schematic | CI of aab212d | met |
+| Model against transistors, mean threshold error of each slice | 1 mV | 0.227 mV (+24 mV slice) | ff_cold (tt 0.125, ss_hot 0.130, ss_cold 0.124 mV) | model; its staircase with slice p3 and latches extracted | CI of aab212d | met |
+| Latch offset sigma at VIN, worst slice | 0.5 mV | 0.371 mV | ss_hot | model, from the extracted latch | CI of aab212d | met |
+| Encoder testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL | CI of aab212d | met |
+| Encoder through the stock flow: violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; setup 0.393 and 0.461 ns, hold 0.771 and 0.321 ns | slow and fast Liberty corners | routed | CI of aab212d | met |
 
 The extracted preamplifier, run in its own bench (`signoff sim`, work tree)
 with the 40 um latch pair of that time, before the clearing window and its
